@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+CELL_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CELL_LIB := $(CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(CELL_DIR)/spice/sky130_fd_sc_hd.spice
+DONT_USE := -dont_use *lpflow* -dont_use *probe* -dont_use *_0
+
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all logic tables test signoff check pump clean
+
+all: logic
+
+logic: build/logic/pump_ctrl.spice
+
+build/logic/pump_ctrl.json: rtl/pump_ctrl.sv Makefile
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_liberty -lib $(CELL_LIB); read_verilog -sv $<; synth -top pump_ctrl -flatten; \
+	  dfflibmap $(DONT_USE) -liberty $(CELL_LIB); abc $(DONT_USE) -liberty $(CELL_LIB); opt_clean; \
+	  check -assert; stat -liberty $(CELL_LIB); write_verilog -noattr build/logic/pump_ctrl.v; write_json $@"
+
+build/logic/pump_ctrl.spice: build/logic/pump_ctrl.json flow/logic_spice.py
+	$(PYTHON) flow/logic_spice.py $< $(CELL_SPICE) --top pump_ctrl -o $@
+
+tables:
+	$(PYTHON) model/sizing_tables.py -o build/tables
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+# whole pump, typical corner, both ranges
+pump: logic
+	signoff sim signoff/patina_pump.toml func_high --corner tt
+	signoff sim signoff/patina_pump.toml func_low --corner tt
+
+signoff: logic
+	cat signoff/pending
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+* load_step: whole pump, 20 to 200 uA load step and release, high range, default trim code
+.include blocks/patina_pump.spice
+xdut vdd_logic vdd_clock vdd_core vdd_bias vdd_ota vdd_divider vdd_ov 0 vout vref clk en range
++ trim0 trim1 trim2 trim3 patina_pump_split
+
+* supplies, one source a block to split the current
+vlogic vdd_logic vdd 0
+vclock vdd_clock vdd 0
+vcore vdd_core vdd 0
+vbias vdd_bias vdd 0
+vota vdd_ota vdd 0
+vdivider vdd_divider vdd 0
+vov vdd_ov vdd 0
+vsupply vdd_s 0 {vdd}
+rsupply vdd_s vdd 0.1
+
+* clock at 20 MHz, 1 ns edges, through 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+rclk clk_s clk 50
+
+* reference through its source impedance
+vref vref_s 0 1.2
+rref vref_s vref 10k
+
+* pins: enabled, high range, code 8
+ven high 0 {vdd}
+vlow low 0 0
+ren high en 1k
+rrange high range 1k
+rtrim0 low trim0 1k
+rtrim1 low trim1 1k
+rtrim2 low trim2 1k
+rtrim3 high trim3 1k
+
+* load: 20 uA, 200 uA from 4 us to 12 us, 10 ns edges
+iload vout 0 pwl(0 20u 4u 20u 4.01u 200u 12u 200u 12.01u 20u)
+
+* start in regulation at 20 uA
+.ic v(vout)=3.0 v(xdut.vctrl)=1.1 v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.2
++ v(xdut.xota.inn)=1.2 v(xdut.xota.pi_mid)=1.2
++ v(xdut.ctop1)=1.8 v(xdut.ctop2)=3.0 v(xdut.cbot1)=0 v(xdut.cbot2)=1.2
+
+.tran 1n 20u
+.control
+save v(vout) v(xdut.ov)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vout) v(xdut.ov)
+.endc
+.end

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Figures of the patina-pump testbenches from the files their decks write.
+
+Run from the project root after a deck, with SIGNOFF_DIR naming its run
+folder; prints one 'name = value' line a figure.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+VREF = 1.2
+VOUT_TEST = 3.0
+
+
+def read_columns(path, count):
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    try:
+        values = [[float(value) for value in row] for row in rows]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if any(len(row) != count for row in values):
+        raise MeasureError(f"{path} has a line without {count} values")
+    return values
+
+
+def divider_dc(folder):
+    rows = read_columns(os.path.join(folder, "codes.txt"), 3)
+    codes = [int(row[0]) for row in rows]
+    if codes != list(range(16)):
+        raise MeasureError(f"codes {codes} are not 0 to 15 once each")
+    vout = [VREF * VOUT_TEST / row[1] for row in rows]
+    figures = measure.trim_figures(vout)
+    ov_ratio = {row[2] / VOUT_TEST for row in rows}
+    if max(ov_ratio) - min(ov_ratio) > 1e-6:
+        raise MeasureError("the over-voltage tap moves with the trim code")
+    figures["untrimmed_v"] = vout[8]
+    figures["ov_tap_v"] = VREF / min(ov_ratio)
+    return figures
+
+
+def ov_trip(folder):
+    data = measure.read_wrdata(os.path.join(folder, "trip.txt"), ["v(vout)", "v(ov)"])
+    time, vout, ov = data["time"], data["v(vout)"], data["v(ov)"]
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    rise = measure.crossing(time, ov, supply / 2, rising=True)
+    fall = measure.crossing(time, ov, supply / 2, rising=False, after=rise)
+    trip = float(np.interp(rise, time, vout))
+    release = float(np.interp(fall, time, vout))
+    return {"trip_v": trip, "release_v": release, "hysteresis_mv": (trip - release) * 1e3}
+
+
+def ota_ac(folder):
+    figures = {}
+    for label in ("high", "low"):
+        data = measure.read_wrdata(os.path.join(folder, f"loop_{label}.txt"), ["frequency", "gain_re", "gain_im"])
+        result = measure.phase_margin(data["frequency"], data["gain_re"], data["gain_im"])
+        figures[f"pm_{label}_deg"] = result["pm_deg"]
+        figures[f"unity_{label}_mhz"] = result["unity_hz"] / 1e6
+        figures[f"gain_{label}_db"] = result["dc_gain_db"]
+    return figures
+
+
+def bias_start(folder):
+    """Settling of both bias currents after enable at 1 us, to 2% of final."""
+    data = measure.read_wrdata(os.path.join(folder, "bias.txt"), ["ib_ota", "ib_ov", "ok"])
+    time = data["time"]
+    enable = 1e-6
+    stop = time[-1]
+    figures = {}
+    settle = 0.0
+    for name in ("ib_ota", "ib_ov"):
+        current = data[name]
+        final = measure.mean(time, current, stop - 0.5e-6, stop)
+        if final <= 0:
+            raise MeasureError(f"{name} flows the wrong way or not at all: {final}")
+        settle = max(settle, measure.settle_time(time, current, enable, final, 0.02 * final))
+        figures[f"{name}_ua"] = final * 1e6
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    ready = measure.crossing(time, data["ok"], supply / 2, rising=True, after=enable) - enable
+    figures["settle_us"] = settle * 1e6
+    figures["bias_ok_us"] = ready * 1e6
+    figures["bias_ok_margin_us"] = (ready - settle) * 1e6
+    return figures
+
+
+def disabled(folder):
+    data = measure.read_wrdata(os.path.join(folder, "supply.txt"), ["idd"])
+    time = data["time"]
+    stop = time[-1]
+    return {"idd_ua": measure.mean(time, data["idd"], stop - 2e-6, stop) * 1e6}
+
+
+def pump_figures(folder, period, load):
+    names = ["v(vout)", "supply_v", "top1", "phase1", "out1", "out2", "charge1", "charge2",
+             "core_top1", "core_top2", "core_out", "core_supply"]
+    blocks = ["logic", "clock", "core", "bias", "ota", "divider", "ov"]
+    data = measure.read_wrdata(os.path.join(folder, "pump.txt"), names + [f"idd_{block}" for block in blocks])
+    time, vout = data["time"], data["v(vout)"]
+    stop = time[-1]
+    start = stop - round(0.4 * stop / period) * period
+    middle = (start + stop) / 2
+    figures = {
+        "vout_mean_v": measure.mean(time, vout, start, stop),
+        "vout_drift_mv": (measure.mean(time, vout, middle, stop) - measure.mean(time, vout, start, middle)) * 1e3,
+        "ripple_mv": measure.peak_to_peak(time, vout, start, stop) * 1e3,
+    }
+    idd = sum(data[f"idd_{block}"] for block in blocks)
+    load_current = np.full_like(time, load)
+    figures["efficiency_pct"] = 100 * measure.efficiency(time, vout, load_current, data["supply_v"], idd, start, stop)
+    figures["idd_ua"] = measure.mean(time, idd, start, stop) * 1e6
+    for block in blocks:
+        figures[f"idd_{block}_ua"] = measure.mean(time, data[f"idd_{block}"], start, stop) * 1e6
+
+    edges = 2 * round((stop - start) / period)
+    switches = [("out1", "core_top1", "core_out"), ("out2", "core_top2", "core_out"),
+                ("charge1", "core_supply", "core_top1"), ("charge2", "core_supply", "core_top2")]
+    backward = sum(measure.reverse_charge(time, data[name], data[source], data[destination], start, stop)
+                   for name, source, destination in switches)
+    figures["backward_pc_edge"] = backward / edges * 1e12
+
+    # top plate 1 just before its bottom plate starts to rise
+    supply = measure.mean(time, data["supply_v"], start, stop)
+    samples = []
+    edge = start
+    while True:
+        try:
+            edge = measure.crossing(time, data["phase1"], supply / 2, rising=True, after=edge)
+        except MeasureError:
+            break
+        if edge >= stop:
+            break
+        samples.append(float(np.interp(edge - 0.5e-9, time, data["top1"])))
+        edge += period / 4
+    if not samples:
+        raise MeasureError("phase 1 never rose in the window")
+    figures["top_plate_v"] = float(np.mean(samples))
+    figures["top_plate_short_mv"] = (supply - figures["top_plate_v"]) * 1e3
+    return figures
+
+
+def func_high(folder):
+    return pump_figures(folder, 50e-9, 200e-6)
+
+
+def func_low(folder):
+    return pump_figures(folder, 400e-9, 25e-6)
+
+
+STEP_UP = 4e-6
+STEP_DOWN = 12e-6
+SETTLE_BAND = 0.030
+
+
+def load_step(folder):
+    data = measure.read_wrdata(os.path.join(folder, "step.txt"), ["v(vout)", "v(xdut.ov)"])
+    time, vout = data["time"], data["v(vout)"]
+    stop = time[-1]
+    light = measure.mean(time, vout, STEP_UP - 1e-6, STEP_UP)
+    heavy = measure.mean(time, vout, STEP_DOWN - 1e-6, STEP_DOWN)
+    final = measure.mean(time, vout, stop - 1e-6, stop)
+    deviation = measure.extreme_deviation(time, vout, STEP_UP, STEP_DOWN, light)
+    before = time < STEP_DOWN
+    try:
+        settle = measure.settle_time(time[before], vout[before], STEP_UP, heavy, SETTLE_BAND)
+        settled = 1
+    except MeasureError:
+        # not settled before the release: report the whole window as a lower bound
+        settle, settled = STEP_DOWN - STEP_UP, 0
+    release = measure.extreme_deviation(time, vout, STEP_DOWN, stop, heavy)
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    trips = int(np.count_nonzero((data["v(xdut.ov)"][1:] >= supply / 2) & (data["v(xdut.ov)"][:-1] < supply / 2)))
+    return {
+        "deviation_mv": abs(deviation) * 1e3,
+        "settle_us": settle * 1e6,
+        "settled": settled,
+        "release_overshoot_mv": max(release, 0.0) * 1e3,
+        "release_peak_v": float(np.max(vout[time >= STEP_DOWN])),
+        "ov_trips": trips,
+        "vout_light_v": light,
+        "vout_heavy_v": heavy,
+        "vout_final_v": final,
+    }
+
+
+BENCHES = {
+    "load_step": load_step,
+    "func_high": func_high,
+    "func_low": func_low,
+    "disabled": disabled,
+    "bias_start": bias_start,
+    "ota_ac": ota_ac,
+    "ov_trip": ov_trip,
+    "divider_dc": divider_dc,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasureError as error:
+        print(f"post.py {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

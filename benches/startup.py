@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""startup: enable into a 15 kohm load (200 uA at 3.00 V) from the disabled state,
+or (with 'reenable') disable a pump that regulates and enable it again.
+
+Junction and stress figures cover every MOSFET of the switch stage and the
+divider, the blocks whose nodes can leave the 1.8 V rails. The other blocks
+sit between vdd and vss and are not checked here.
+"""
+
+import os
+import sys
+
+import measure
+import netlist
+import whole
+
+ENABLE = 1e-6
+STOP = 24e-6
+WINDOW = 2e-6
+BAND = 0.030
+BENCH_NODES = ["vdd", "0", "vout", "vref", "clk", "en", "range", "trim0", "trim1", "trim2", "trim3"]
+SCOPE = {"xdut.xsplit.xcore", "xdut.xsplit.xdivider"}
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def deck(header, cells, devices, reenable):
+    pairs = netlist.junctions(devices)
+    if reenable:
+        # enabled and regulating, low for 1 us, then enabled again
+        enable = f"pwl(0 {{vdd}} {ENABLE - 1e-6:.4g} {{vdd}} {ENABLE - 1e-6 + 1e-9:.4g} 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
+    else:
+        enable = f"pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
+    lines = [
+        f"* startup: whole pump {'re-enabled' if reenable else 'from enable'}, 15 kohm load",
+        header,
+        f".include {cells}",
+        whole.harness(20e6, True, 8, "rload vout 0 15k", enable=enable),
+    ]
+    if reenable:
+        lines.append(whole.REGULATION_IC)
+    lines += [
+        f".tran 1n {STOP:.4g}",
+        ".control",
+        "save v(vout) " + " ".join(voltage(node) for node in netlist.nodes_of(devices)),
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata vout.txt v(vout)",
+    ]
+    for index, (anode, cathode) in enumerate(pairs):
+        lines.append(f"let forward = vecmax({voltage(anode)} - {voltage(cathode)})")
+        lines.append(f'echo "junction {index} $&forward"')
+    for index, (path, nodes, rating) in enumerate(netlist.stress_list(devices)):
+        for first in range(4):
+            for second in range(first + 1, 4):
+                if nodes[first] == nodes[second]:
+                    continue
+                lines.append(f"let across = vecmax(abs({voltage(nodes[first])} - {voltage(nodes[second])}))")
+                lines.append(f'echo "stress {index} $&across"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), pairs
+
+
+def parse_maxima(output, kind, count):
+    values = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == kind:
+            index, value = int(words[1]), float(words[2])
+            values[index] = max(value, values.get(index, value))
+    if sorted(values) != list(range(count)):
+        raise whole.SimulationError(f"{kind}: {len(values)} of {count} results printed")
+    return values
+
+
+def main(argv):
+    reenable = argv == ["reenable"]
+    if argv not in ([], ["reenable"]):
+        print("usage: startup.py [reenable]", file=sys.stderr)
+        return 2
+    try:
+        header, cells, folder = whole.environment()
+        with open(cells) as handle:
+            text = handle.read()
+        with open(os.path.join(whole.ROOT, "blocks", "patina_pump.spice")) as handle:
+            text += "\n" + handle.read()
+        devices = netlist.flatten(netlist.read_subcircuits(text), "patina_pump", "xdut", BENCH_NODES, SCOPE)
+        if not devices:
+            raise whole.SimulationError("no devices found in the switch stage and divider")
+        text, pairs = deck(header, cells, devices, reenable)
+        output = whole.run_deck(folder, "startup", text)
+
+        forward = parse_maxima(output, "junction", len(pairs))
+        stress = parse_maxima(output, "stress", len(devices))
+        ratings = netlist.stress_list(devices)
+        worst_junction = max(forward, key=forward.get)
+        worst_device = max(stress, key=lambda index: stress[index] / ratings[index][2])
+
+        data = measure.read_wrdata(os.path.join(folder, "vout.txt"), ["v(vout)"])
+        time, vout = data["time"], data["v(vout)"]
+        final = measure.mean(time, vout, STOP - WINDOW, STOP)
+        settle = measure.settle_time(time, vout, ENABLE, final, BAND)
+        overshoot = measure.extreme_deviation(time, vout, ENABLE, STOP, final)
+    except (whole.SimulationError, measure.MeasureError, netlist.NetlistError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+
+    anode, cathode = pairs[worst_junction]
+    print(f"worst junction: {anode} to {cathode}")
+    print(f"worst stress: {ratings[worst_device][0]}")
+    figures = {
+        "settle_us": settle * 1e6,
+        "overshoot_mv": max(overshoot, 0.0) * 1e3,
+        "vout_final_v": final,
+        "junction_fwd_v": forward[worst_junction],
+        "stress_ratio": stress[worst_device] / ratings[worst_device][2],
+        "devices_checked": len(devices),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

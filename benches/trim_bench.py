@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""trim: trim each part at 27 C and 1.8 V, then run both ranges at the corner.
+
+All three runs of a sample share its mismatch draw, shown by the same value of
+one device's threshold shift printed in each; a difference fails the bench.
+"""
+
+import os
+import sys
+
+import measure
+import whole
+
+sys.path.insert(0, os.path.join(whole.ROOT, "model"))
+import trim  # noqa: E402
+
+HIGH = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9, "stop": 10e-6}
+LOW = {"frequency": 2.5e6, "range_high": False, "load": "iload vout 0 25u", "current": 25e-6, "step": 4e-9, "stop": 40e-6}
+
+
+def deck(header, netlist, mode, code):
+    return "\n".join([
+        "* trim: whole pump at one trim code",
+        header,
+        f".include {netlist}",
+        whole.harness(mode["frequency"], mode["range_high"], code, mode["load"]),
+        whole.REGULATION_IC,
+        f".tran {mode['step']:.3g} {mode['stop']:.3g}",
+        ".control",
+        "save v(vout) i(vsupply) v(vdd)",
+        "run",
+        f"print {whole.MISMATCH_MARKER}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let idd = -i(vsupply)",
+        "wrdata wave.txt v(vout) idd v(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(folder, name, text, mode):
+    output = whole.run_deck(folder, name, text)
+    marker = whole.printed_value(output, whole.MISMATCH_MARKER)
+    data = measure.read_wrdata(os.path.join(folder, "wave.txt"), ["v(vout)", "idd", "v(vdd)"])
+    os.replace(os.path.join(folder, "wave.txt"), os.path.join(folder, f"{name}.txt"))
+    time = data["time"]
+    period = 1 / mode["frequency"]
+    stop = time[-1]
+    start = stop - round(0.4 * stop / period) * period
+    load = mode["current"] + 0 * time
+    return marker, {
+        "vout": measure.mean(time, data["v(vout)"], start, stop),
+        "ripple": measure.peak_to_peak(time, data["v(vout)"], start, stop),
+        "efficiency": measure.efficiency(time, data["v(vout)"], load, data["v(vdd)"], data["idd"], start, stop),
+        "idd": measure.mean(time, data["idd"], start, stop),
+    }
+
+
+def main():
+    try:
+        header, netlist, folder = whole.environment()
+        trim_header = whole.header_at(header, temp=27, vdd=1.8)
+        markers = []
+
+        marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, HIGH, trim.DEFAULT_CODE), HIGH)
+        markers.append(marker)
+        code = trim.pick_code(untrimmed["vout"])
+
+        marker, high = run(folder, "high", deck(header, netlist, HIGH, code), HIGH)
+        markers.append(marker)
+        marker, low = run(folder, "low", deck(header, netlist, LOW, code), LOW)
+        markers.append(marker)
+    except (whole.SimulationError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    if len(set(markers)) != 1:
+        print(f"trim: the runs do not share one mismatch draw: {markers}", file=sys.stderr)
+        return 1
+    figures = {
+        "vout_untrimmed_v": untrimmed["vout"],
+        "code": code,
+        "vout_high_v": high["vout"],
+        "vout_low_v": low["vout"],
+        "ripple_mv": high["ripple"] * 1e3,
+        "efficiency_pct": high["efficiency"] * 100,
+        "idd_low_ua": low["idd"] * 1e6,
+        "mismatch_marker_mv": markers[0] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

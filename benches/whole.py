@@ -1,0 +1,113 @@
+"""Whole-pump decks for the command benches (trim, startup).
+
+The testbench around patina_pump is the one of the plain decks: supply through
+0.1 ohm, clock through 50 ohm with 1 ns edges, VREF through 10 kohm and the
+logic pins through 1 kohm.
+"""
+
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# operating point of a pump regulating at full segment current
+REGULATION_IC = (
+    ".ic v(vout)=3.0 v(xdut.xsplit.vctrl)=0.87 v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.2\n"
+    "+ v(xdut.xsplit.xota.inn)=1.2 v(xdut.xsplit.xota.pi_mid)=1.2\n"
+    "+ v(xdut.xsplit.ctop1)=1.75 v(xdut.xsplit.ctop2)=3.05 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.3"
+)
+
+# a mismatch draw that every run of one sample must share
+MISMATCH_MARKER = "@m.xdut.xsplit.xota.xamp.xinput_p.msky130_fd_pr__nfet_01v8[delvto]"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def header_at(text, temp=None, vdd=None):
+    """The corner header with its temperature and supply replaced."""
+    for keyword, value, pattern in (("temp", temp, r"^\.temp\s+\S+\s*$"), ("vdd", vdd, r"^\.param\s+vdd\s*=\s*\S+\s*$")):
+        if value is None:
+            continue
+        lines = re.findall(pattern, text, flags=re.MULTILINE | re.IGNORECASE)
+        if len(lines) != 1:
+            raise SimulationError(f"the header holds {len(lines)} {keyword} lines")
+        replacement = f".temp {value}" if keyword == "temp" else f".param vdd={value}"
+        text = re.sub(pattern, replacement, text, flags=re.MULTILINE | re.IGNORECASE)
+    return text
+
+
+def code_pins(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code}")
+    return ["high" if code >> bit & 1 else "low" for bit in range(4)]
+
+
+def harness(frequency, range_high, code, load, enable=None):
+    """Testbench lines around one patina_pump instance."""
+    period = 1 / frequency
+    half = period / 2 - 1e-9
+    trims = code_pins(code)
+    enable_source = enable or "{vdd}"
+    lines = [
+        f".include {ROOT}/blocks/patina_pump.spice",
+        "xdut vdd 0 vout vref clk en range trim0 trim1 trim2 trim3 patina_pump",
+        "vsupply vdd_s 0 {vdd}",
+        "rsupply vdd_s vdd 0.1",
+        f"vclk clk_s 0 pulse(0 {{vdd}} 10n 1n 1n {half:.4g} {period:.4g})",
+        "rclk clk_s clk 50",
+        "vref vref_s 0 1.2",
+        "rref vref_s vref 10k",
+        "vhigh high 0 {vdd}",
+        "vlow low 0 0",
+        f"ven en_s 0 {enable_source}",
+        "ren en_s en 1k",
+        f"rrange {'high' if range_high else 'low'} range 1k",
+    ]
+    lines += [f"rtrim{bit} {pin} trim{bit} 1k" for bit, pin in enumerate(trims)]
+    lines.append(f"{load}")
+    return "\n".join(lines)
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+def run_deck(folder, name, text, minutes=30):
+    """Run one deck in the bench folder and return its output."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name} ran past {minutes} minutes") from error
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    bad = [line for line in output.splitlines() if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name} failed: {'; '.join(bad[:3]) or f'exit {result.returncode}'}")
+    return output
+
+
+def printed_value(output, name):
+    """A value ngspice printed as 'name = value'."""
+    matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, flags=re.MULTILINE | re.IGNORECASE)
+    if len(matches) != 1:
+        raise SimulationError(f"{len(matches)} values printed for {name}")
+    return float(matches[0])
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    return header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]

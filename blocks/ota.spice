@@ -1,0 +1,138 @@
+.subckt ota_amp inp inn out range_hi ib en vdd vss
+
+* enable and range decode
+xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhigh_nand_pa high_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_nand_pb high_b range_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_nand_na high_b en high_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_nand_nb high_stack range_hi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_inv_p high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_inv_n high high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias mirror, unit 0.25 uA at w=1 l=2
+xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_off ib en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbias_pass ib high bias_high vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbias_ground bias_high high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input stage, 6 uA high and 0.75 uA low
+xtail_low tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_high tail bias_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=21 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinput_n mirror inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/id 22 at 3 uA
+xinput_p stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for pair headroom at ss, l=1 for gain
+xload_out stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output stage, 12 uA high and 1.5 uA low
+xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the load density, gm 0.2 mS
+xsink_low out ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_high out bias_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=42 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* miller compensation
+xcomp_cap out comp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, gbw 32 MHz
+xnull_high stage1 null_mid vss sky130_fd_pr__res_high_po w=0.69 l=14 $ 7 kohm, about 1.4/gm of xdrive
+xnull_low null_mid comp vss sky130_fd_pr__res_high_po w=0.69 l=105 $ 50 kohm, eight times in the low range
+xnull_short null_mid high_b comp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* disable
+xout_off out en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xstage1_off stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold vctrl high while the input pair carries no current
+* sense falls when the diode side of the pair loses its current, either below
+* the common-mode range or with vfb far above inn, and both want vctrl high
+xsense_p sense mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the diode current
+xsense_low sense ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips below a third of the diode current
+xsense_high sense bias_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_off sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpull_up out sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds vctrl within 0.2 V of vdd against the 12 uA sink
+
+* vctrl clamp
+* a driver segment scaled to one eighth feeds the knee resistor, and above
+* about 0.5 V the knee diode pulls stage1 down so vctrl stops falling
+* the knee is a resistor rather than a current so the clamp current follows
+* vgs/r, which stays within 10 percent over the corners
+xclamp_starve clamp_mid out vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xclamp_switch knee vss clamp_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xknee_res knee vss vss sky130_fd_pr__res_high_po w=0.69 l=128 $ 60 kohm, clamp at 81 to 100 uA a segment, twice full load
+xknee_diode knee knee vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_low stage1 knee vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_high clamp_drain knee vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ gain 4 in all, loop below p2
+xclamp_select stage1 high clamp_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends ota_amp
+
+
+.subckt ota vref vfb en range_hi ib vctrl vdd vss
+
+* enable and range decode
+xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhigh_nand_pa high_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_nand_pb high_b range_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_nand_na high_b en high_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_nand_nb high_stack range_hi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* soft start
+xref_switch vref en_b vref_in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsoft_r1 vref_in soft_a vss sky130_fd_pr__res_high_po w=0.69 l=142
+xsoft_r2 soft_a soft_b vss sky130_fd_pr__res_high_po w=0.69 l=142
+xsoft_r3 soft_b soft_c vss sky130_fd_pr__res_high_po w=0.69 l=142
+xsoft_r4 soft_c vref_ss vss sky130_fd_pr__res_high_po w=0.69 l=142
+xsoft_cap vref_ss vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF, 2.8 us with 270 kohm and the 10 kohm source
+xsoft_reset vref_ss en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference buffer, two-stage follower
+* the pi network returns the charge of ci through rin, so rin is driven from
+* this follower to keep it off the soft-start capacitor
+xbuffer_tail buffer_tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_in_n buffer_mirror vref_buf buffer_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer_in_p buffer_stage1 vref_ss buffer_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuffer_diode buffer_mirror buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuffer_load buffer_stage1 buffer_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuffer_drive vref_buf buffer_stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3 uA, 1.5 kohm output at 1 MHz
+xbuffer_sink vref_buf ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuffer_cap vref_buf buffer_comp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF, gbw 11 MHz
+xbuffer_null buffer_stage1 buffer_comp vss sky130_fd_pr__res_high_po w=0.69 l=35
+
+* buffer held low while its pair carries no current
+* a small bleed on the diode side pushes buffer_stage1 up when the pair is off,
+* at the cost of about 1 mV of offset that the trim removes
+xbuffer_bleed buffer_mirror ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuffer_off buffer_stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuffer_reset vref_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pi network, 33.5 kohm units, kp = 1 + 5/3
+xrin1 vref_buf rin_a vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrin2 rin_a rin_b vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrin3 rin_b rin_c vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrz1 inn rz_a vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrz2 rz_a rz_b vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrz3 rz_b rz_c vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrz4 rz_c rz_d vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrz5 rz_d rz_e vss sky130_fd_pr__res_high_po w=0.69 l=70
+xci pi_mid vctrl sky130_fd_pr__cap_mim_m3_1 w=55.7 l=55.7 $ 6.2 pF, zero at 150 kHz with 167 kohm
+
+* seven times more of each resistor in the low range
+xrin_low1 rin_c rin_l1 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrin_low2 rin_l1 rin_l2 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrin_low3 rin_l2 rin_l3 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrin_low4 rin_l3 rin_l4 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrin_low5 rin_l4 rin_l5 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrin_low6 rin_l5 rin_l6 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrin_low7 rin_l6 inn vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrin_short rin_c high_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 2 kohm at 1.2 V
+xrz_low1 rz_e rz_l1 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
+xrz_low2 rz_l1 rz_l2 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
+xrz_low3 rz_l2 rz_l3 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
+xrz_low4 rz_l3 rz_l4 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
+xrz_low5 rz_l4 rz_l5 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
+xrz_low6 rz_l5 rz_l6 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
+xrz_low7 rz_l6 pi_mid vss sky130_fd_pr__res_high_po w=0.69 l=354.5
+xrz_short rz_e high_b pi_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* amplifier, vfb on the non-inverting input
+xamp vfb inn vctrl range_hi ib en vdd vss ota_amp
+
+.ends ota

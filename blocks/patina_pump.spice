@@ -1,0 +1,50 @@
+.subckt patina_pump vdd vss vout vref clk en range trim0 trim1 trim2 trim3
+xsplit vdd vdd vdd vdd vdd vdd vdd vss vout vref clk en range trim0 trim1 trim2 trim3 patina_pump_split
+.ends patina_pump
+
+* the same circuit with the supply of each domain on its own pin, so a
+* testbench can split the supply current by block
+.subckt patina_pump_split vdd_logic vdd_clock vdd_core vdd_bias vdd_ota vdd_divider vdd_ov
++ vss vout vref clk en range trim0 trim1 trim2 trim3
+
+* control logic
+xlogic clk en range ov bias_ok clk_pump range_hi vdd_logic vss pump_ctrl
+
+* clock and switch stage
+xclock clk_pump phi1 phi2 vdd_clock vss clock_gen
+xcore phi1 phi2 range_hi en vctrl cbot1_d ctop1_d cbot2_d ctop2_d vout_d vdd_core vss pump_core
+
+* regulation
+xbias en ib_ota ib_ov bias_ok vdd_bias vss bias
+xota vref vfb en range_hi ib_ota vctrl vdd_ota vss ota
+xdivider vout trim0 trim1 trim2 trim3 vfb vov vdd_divider vss divider
+xov vov vref en ib_ov ov vdd_ov vss ov_comp
+
+* flying capacitors, 33 units of 30 x 30 um (60 pF)
+* the met3 bottom plate goes to the driven side, so its substrate
+* capacitance loads the driver and not the top plate
+xcfly1 ctop1 cbot1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
+xcfly2 ctop2 cbot2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
+
+* output capacitor, 220 units (400 pF)
+xcout vout_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=220
+
+* estimated wire loads
+rtop1 ctop1_d ctop1 2
+rtop2 ctop2_d ctop2 2
+rbot1 cbot1_d cbot1 2
+rbot2 cbot2_d cbot2 2
+rout vout_d vout 1
+rcap vout vout_cap 0.5
+cbot1_sub cbot1 vss 0.4p
+cbot2_sub cbot2 vss 0.4p
+ctop1_wire ctop1 vss 0.1p
+ctop2_wire ctop2 vss 0.1p
+cvout_wire vout vss 0.5p
+cvctrl_wire vctrl vss 30f
+cvfb_wire vfb vss 10f
+cphi1_wire phi1 vss 20f
+cphi2_wire phi2 vss 20f
+cclk_wire clk_pump vss 10f
+
+.ends patina_pump_split

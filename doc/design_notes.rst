@@ -1,0 +1,179 @@
+Design notes
+============
+
+Each note records a failure met while the blocks were designed, with its
+cause and the fix now in the circuit. Figures come from schematic runs at the
+named corner.
+
+Divider
+-------
+
+Trim steps moved with the corner
+   Tap segments 2.85 um wide beside 1.41 um legs made the steps 0.5% larger
+   at the slow corner and 0.4% smaller at the fast one. The poly width bias
+   (about 5.5 nm at ss) moves narrow resistors more than wide ones. Every
+   resistor of the string is now 1.41 um wide, and a wide segment is built
+   from parallel units, so the ratios no longer depend on the corner.
+
+Step mismatch margin
+   Two parallel 1.41 um units a segment gave a worst step of 9.77 mV over
+   four seeds at three corners. Four units a segment give 9.71 mV.
+
+Feedback factor above the Cff zero
+   A 0.29 pF shunt meant to set the high-frequency feedback factor to 0.8
+   gave 0.6, because the poly-to-substrate capacitance of the string (about
+   0.75 pF) already loads the top tap. The shunt was removed.
+
+Low taps rolled off
+   With all of Cff on the top tap, code 15 lost 23 degrees at 10 MHz,
+   because the lower taps reach it through up to 23 kohm of tap segments.
+   Cff is now split between the top and the bottom tap.
+
+Over-voltage tap lifted by Cff
+   With the OV tap on the main string, a fast VOUT rise reached it with a
+   gain near 0.76 instead of 0.38. It now has its own compensated string,
+   and its ratio stays within 0.371 to 0.386 from 1 Hz to 100 MHz.
+
+Over-voltage comparator
+-----------------------
+
+Hysteresis too large
+   A 0.25 uA hysteresis sink gave 36.6 mV at VOUT, because the input pair
+   runs in moderate inversion. A 0.13 uA sink gives 20 mV.
+
+Slow release at the fast corner
+   The falling delay at 11 mV of overdrive was 195 ns, set by the gain-stage
+   PMOS (W=2, L=2) loading the first stage. A 1/1 device gives 92 ns.
+
+Disabled leakage
+   Minimum-length logic and the gain stage leaked 69 nA at ff and 85 C.
+   0.5 um logic devices and a pull-up on the first stage bring it to 6 nA.
+
+OTA and bias
+------------
+
+Reference disturbed by the PI network
+   With Rin returned to the soft-start node, the charge of Ci flowed into the
+   10 pF soft-start capacitor behind 270 kohm, and the reference moved 40 mV
+   on a 20 to 200 uA load step with a slow tail. A follower (4 uA) now drives
+   Rin from the soft-start node, and the disturbance is below 1 mV. Its
+   offset (about 2.2 mV) is removed by the trim.
+
+Reference follower latched low
+   The first start-up hold of the follower sensed the side of the pair that
+   is the feedback input in a follower, so it deadlocked. A small bleed
+   replaces it, at about 1 mV of offset.
+
+Compensation sized for the wrong load
+   The nulling resistor was sized for the 1 pF load first assumed on vctrl,
+   but the sixteen starving gates and the replica present about 0.2 pF. The
+   zero sat too low, leaving 52 degrees at the slow corner with the crossing
+   near 190 MHz. Rc is now 7 kohm (eight times that in the low range) and Cc
+   0.3 pF.
+
+Clamp level spread over corners
+   A clamp threshold taken from the constant-gm current (PTAT over R) spread
+   from 23 to 54 uA a segment over the corners and sat at the full-load
+   current at the slow corner. The threshold is now a scaled copy of one
+   driver segment into a resistor, which tracks the starving device, and
+   the level is 43 to 50 uA a segment at the three corners.
+
+Bias start-up collapsed at the slow corner
+   A strong start-up kick with large core devices let the current fall back
+   towards zero, recovering only after about 8 us, and a W=0.42, L=20 kick
+   device stopped the simulator with a time step too small. Smaller core
+   devices, an L=8 kick and a 0.1 pF hold on the running node fix both.
+
+Testbenches
+-----------
+
+Loop gain vectors named like functions
+   Vectors named mag and ph in an ngspice control block clash with its
+   functions and gave wrong phase margins. They were renamed.
+
+Unity-gain point inside the clamp
+   With both inputs at 1.2 V in unity gain, the OTA output sits at 1.2 V,
+   which at the fast corner is inside the vctrl clamp, and the DC gain read
+   9.6 dB. ota_ac now shifts the feedback by the difference between 1.2 V and
+   the vctrl at which one driver segment carries its full-load 25 uA, so the
+   output sits at the regulation point (40.6 dB and 73 degrees at fast, high
+   range).
+
+Trim pin without a ground node
+   A source line with one node was accepted without an error and left a trim
+   pin at 0.84 V, so the trim inverter drew crowbar current. Every pin of the
+   benches is now driven through 1 kohm from a source to node 0.
+
+Time step of the whole-circuit runs
+   func_high at tt took 10 minutes of CPU for 10 us, because a 0.2 ns print
+   step also capped the internal step at 0.2 ns. A 1 ns print step leaves the
+   step to the truncation error control.
+
+Switch stage and clock
+----------------------
+
+Starved edges stall the cross-coupled pair
+   With both plate edges current-starved, each top plate stays clamped by the
+   switch it gates, and the cross-coupled pair passes the driver current
+   backwards. Below about 300 uA a driver the pump stalls (at 20 MHz and
+   vctrl 1.05 V the output was -1.3 uA with the plates stuck at 0.64 to
+   0.79 V), and one low-range segment is far below that. A 0.72 pF MIM on
+   each bottom plate, driven on the phase edge, now steps the plate by about
+   0.85 V. The step lies past the midpoint of the top-plate swing and short
+   of its 1.11 V free swing at the fast corner, so it moves no charge to VOUT
+   itself, and the starved current carries the rest of the edge.
+
+First kick too small
+   A 0.43 pF kick left both top plates parked near the midpoint with all
+   four switches half on, and the plant went negative (-16.5 uA at vctrl
+   1.2 V). The kick capacitor is 0.72 pF.
+
+Kick at enable pulled a plate below ground
+   The kick nodes floated while EN was low. Enabling with phi2 high pulled
+   kick1 low and stepped cbot1 to -0.71 V, which forward-biased the drain
+   junctions of its driver and put 2.6 V across a 1.8 V switch. Both kick
+   nodes are now held low while EN is low.
+
+Well lagging a kicked plate at start-up
+   While VOUT is still low, each n-well must follow its top plate up and down
+   every half period. On a kicked edge (about 1.1 V in 1 ns) a 2 um selector
+   left the well 0.64 to 0.83 V below the plate, so the p+ diffusion of the
+   output switch conducted into the well. The n-well selectors are 40 um and
+   the p-well selectors 4 um.
+
+Kit well diode breaks the operating point
+   The kit's p-well to deep n-well diode, with its anode near 1.5 to 2.5 V
+   behind a finite impedance, gave a false operating point (17 uA flowing at
+   0.17 V forward) and then a time step too small on the first step. ngspice
+   takes the model's series resistance as 0.9 nohm. That junction is modelled
+   by its zero-bias capacitance. The substrate diodes, whose anode is on VSS,
+   work and stay.
+
+Replica mismatch
+   Narrow replica devices made the pull-down current 1.5 to 2 times the
+   pull-up. Each segment is now built from four copies of the replica's own
+   unit devices.
+
+Pull-up over budget
+   The pull-up was 279 ohm at the slow corner against 250. The switch PMOS
+   is six units, giving 233 ohm.
+
+Disabled leakage of the switch stage
+   The first hold devices on the kick nodes and minimum inverters leaked
+   0.9 uA at ff and 85 C. They were removed or shrunk, leaving pump_core at
+   0.28 uA before the kick holds described above came back as single 0.42 um
+   NMOS devices.
+
+Clock overlap at the fast corner
+   Smaller phase buffers let the phases overlap at the 10% level at the fast
+   corner. The cross-coupling now takes the buffered phases, and the
+   buffers are 3/1.5 um so that 20 fF of phase wiring keeps the non-overlap
+   under 0.5 ns at the slow corner.
+
+Clamp below the full-load current
+   The vctrl clamp was set for 25 uA a segment, the ideal half-period charge
+   spread over the whole half period. The segments need 41 to 50 uA at full
+   load, because the top plate takes part of each half period to rise to
+   VOUT, so the clamp at 43 to 63 uA held the pump below 200 uA and the
+   output sagged by up to 280 mV in a mismatch sample. The knee resistor is
+   now 60 kohm, which clamps at 81 to 100 uA a segment at the three corners.
