@@ -36,9 +36,14 @@ rtrim3 high trim3 1k
 iload vout 0 pwl(0 20u 4u 20u 4.01u 200u 12u 200u 12.01u 20u)
 
 * start in regulation at 20 uA
-.ic v(vout)=3.0 v(xdut.vctrl)=1.1 v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.2
+* vctrl at 20 uA of the three corners lies on one line of their supply
+.param vctrl_ic = {1.07 + 3.5 * (vdd - 1.8)}
+.ic v(vout)=3.0 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.2
 + v(xdut.xota.inn)=1.2 v(xdut.xota.pi_mid)=1.2
 + v(xdut.ctop1)=1.8 v(xdut.ctop2)=3.0 v(xdut.cbot1)=0 v(xdut.cbot2)=1.2
+
+* the bias core has a second, zero-current operating point: start from the running one
+.nodeset v(xdut.xbias.pgate)={vdd - 1.05} v(xdut.xbias.ngate)=0.59
 
 .tran 1n 20u
 .control

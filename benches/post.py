@@ -17,6 +17,13 @@ VREF = 1.2
 VOUT_TEST = 3.0
 
 
+def supply_voltage():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"SIGNOFF_VDD is missing or not a number: {error}") from error
+
+
 def read_columns(path, count):
     try:
         with open(path) as handle:
@@ -52,7 +59,7 @@ def divider_dc(folder):
 def ov_trip(folder):
     data = measure.read_wrdata(os.path.join(folder, "trip.txt"), ["v(vout)", "v(ov)"])
     time, vout, ov = data["time"], data["v(vout)"], data["v(ov)"]
-    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    supply = supply_voltage()
     rise = measure.crossing(time, ov, supply / 2, rising=True)
     fall = measure.crossing(time, ov, supply / 2, rising=False, after=rise)
     trip = float(np.interp(rise, time, vout))
@@ -86,7 +93,7 @@ def bias_start(folder):
             raise MeasureError(f"{name} flows the wrong way or not at all: {final}")
         settle = max(settle, measure.settle_time(time, current, enable, final, 0.02 * final))
         figures[f"{name}_ua"] = final * 1e6
-    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    supply = supply_voltage()
     ready = measure.crossing(time, data["ok"], supply / 2, rising=True, after=enable) - enable
     figures["settle_us"] = settle * 1e6
     figures["bias_ok_us"] = ready * 1e6
@@ -178,7 +185,7 @@ def load_step(folder):
         # not settled before the release: report the whole window as a lower bound
         settle, settled = STEP_DOWN - STEP_UP, 0
     release = measure.extreme_deviation(time, vout, STEP_DOWN, stop, heavy)
-    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    supply = supply_voltage()
     trips = int(np.count_nonzero((data["v(xdut.ov)"][1:] >= supply / 2) & (data["v(xdut.ov)"][:-1] < supply / 2)))
     return {
         "deviation_mv": abs(deviation) * 1e3,
@@ -193,7 +200,21 @@ def load_step(folder):
     }
 
 
+def range_change(folder):
+    """Largest excursion from the high-range output while the range changes both ways."""
+    data = measure.read_wrdata(os.path.join(folder, "range.txt"), ["v(vout)"])
+    time, vout = data["time"], data["v(vout)"]
+    before = measure.mean(time, vout, 1e-6, 2e-6)
+    low = measure.mean(time, vout, 22e-6, 24e-6)
+    return {
+        "deviation_mv": abs(measure.extreme_deviation(time, vout, 2e-6, time[-1], before)) * 1e3,
+        "vout_high_v": before,
+        "vout_low_v": low,
+    }
+
+
 BENCHES = {
+    "range_change": range_change,
     "load_step": load_step,
     "func_high": func_high,
     "func_low": func_low,

@@ -26,7 +26,7 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def deck(header, cells, devices, reenable):
+def deck(header, cells, devices, reenable, vdd):
     pairs = netlist.junctions(devices)
     if reenable:
         # enabled and regulating, low for 1 us, then enabled again
@@ -40,7 +40,7 @@ def deck(header, cells, devices, reenable):
         whole.harness(20e6, True, 8, "rload vout 0 15k", enable=enable),
     ]
     if reenable:
-        lines.append(whole.REGULATION_IC)
+        lines.append(whole.regulation_ic(vdd))
     lines += [
         f".tran 1n {STOP:.4g}",
         ".control",
@@ -54,11 +54,10 @@ def deck(header, cells, devices, reenable):
         lines.append(f"let forward = vecmax({voltage(anode)} - {voltage(cathode)})")
         lines.append(f'echo "junction {index} $&forward"')
     for index, (path, nodes, rating) in enumerate(netlist.stress_list(devices)):
-        for first in range(4):
-            for second in range(first + 1, 4):
-                if nodes[first] == nodes[second]:
-                    continue
-                lines.append(f"let across = vecmax(abs({voltage(nodes[first])} - {voltage(nodes[second])}))")
+        terminals = sorted(set(nodes))
+        for first in range(len(terminals)):
+            for second in range(first + 1, len(terminals)):
+                lines.append(f"let across = vecmax(abs({voltage(terminals[first])} - {voltage(terminals[second])}))")
                 lines.append(f'echo "stress {index} $&across"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines), pairs
@@ -90,7 +89,7 @@ def main(argv):
         devices = netlist.flatten(netlist.read_subcircuits(text), "patina_pump", "xdut", BENCH_NODES, SCOPE)
         if not devices:
             raise whole.SimulationError("no devices found in the switch stage and divider")
-        text, pairs = deck(header, cells, devices, reenable)
+        text, pairs = deck(header, cells, devices, reenable, float(os.environ["SIGNOFF_VDD"]))
         output = whole.run_deck(folder, "startup", text)
 
         forward = parse_maxima(output, "junction", len(pairs))

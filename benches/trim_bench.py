@@ -18,13 +18,13 @@ HIGH = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "cur
 LOW = {"frequency": 2.5e6, "range_high": False, "load": "iload vout 0 25u", "current": 25e-6, "step": 4e-9, "stop": 40e-6}
 
 
-def deck(header, netlist, mode, code):
+def deck(header, netlist, mode, code, vdd):
     return "\n".join([
         "* trim: whole pump at one trim code",
         header,
         f".include {netlist}",
         whole.harness(mode["frequency"], mode["range_high"], code, mode["load"]),
-        whole.REGULATION_IC,
+        whole.regulation_ic(vdd),
         f".tran {mode['step']:.3g} {mode['stop']:.3g}",
         ".control",
         "save v(vout) i(vsupply) v(vdd)",
@@ -62,15 +62,16 @@ def main():
     try:
         header, netlist, folder = whole.environment()
         trim_header = whole.header_at(header, temp=27, vdd=1.8)
+        supply = float(os.environ["SIGNOFF_VDD"])
         markers = []
 
-        marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, HIGH, trim.DEFAULT_CODE), HIGH)
+        marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, HIGH, trim.DEFAULT_CODE, 1.8), HIGH)
         markers.append(marker)
         code = trim.pick_code(untrimmed["vout"])
 
-        marker, high = run(folder, "high", deck(header, netlist, HIGH, code), HIGH)
+        marker, high = run(folder, "high", deck(header, netlist, HIGH, code, supply), HIGH)
         markers.append(marker)
-        marker, low = run(folder, "low", deck(header, netlist, LOW, code), LOW)
+        marker, low = run(folder, "low", deck(header, netlist, LOW, code, supply), LOW)
         markers.append(marker)
     except (whole.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)

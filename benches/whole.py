@@ -11,12 +11,22 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# operating point of a pump regulating at full segment current
-REGULATION_IC = (
-    ".ic v(vout)=3.0 v(xdut.xsplit.vctrl)=0.87 v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.2\n"
-    "+ v(xdut.xsplit.xota.inn)=1.2 v(xdut.xsplit.xota.pi_mid)=1.2\n"
-    "+ v(xdut.xsplit.ctop1)=1.75 v(xdut.xsplit.ctop2)=3.05 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.3"
-)
+def regulation_ic(vdd):
+    """Operating point of a pump regulating at full load, as .ic lines."""
+    # full-load vctrl of the three corners lies on one line of their supply
+    vctrl = round(0.874 + 3.5 * (vdd - 1.8), 3)
+    return (
+        f".ic v(vout)=3.0 v(xdut.xsplit.vctrl)={vctrl} v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.2\n"
+        "+ v(xdut.xsplit.xota.inn)=1.2 v(xdut.xsplit.xota.pi_mid)=1.2\n"
+        "+ v(xdut.xsplit.ctop1)=1.75 v(xdut.xsplit.ctop2)=3.05 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.3\n"
+        + bias_nodeset(vdd)
+    )
+
+
+def bias_nodeset(vdd):
+    """Start the bias core from its running operating point, not its zero-current one."""
+    return f".nodeset v(xdut.xsplit.xbias.pgate)={vdd - 1.05:.3f} v(xdut.xsplit.xbias.ngate)=0.59"
+
 
 # a mismatch draw that every run of one sample must share
 MISMATCH_MARKER = "@m.xdut.xsplit.xota.xamp.xinput_p.msky130_fd_pr__nfet_01v8[delvto]"
@@ -28,7 +38,7 @@ class SimulationError(Exception):
 
 def header_at(text, temp=None, vdd=None):
     """The corner header with its temperature and supply replaced."""
-    for keyword, value, pattern in (("temp", temp, r"^\.temp\s+\S+\s*$"), ("vdd", vdd, r"^\.param\s+vdd\s*=\s*\S+\s*$")):
+    for keyword, value, pattern in (("temp", temp, r"^\.temp[ \t]+\S+[ \t]*$"), ("vdd", vdd, r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$")):
         if value is None:
             continue
         lines = re.findall(pattern, text, flags=re.MULTILINE | re.IGNORECASE)

@@ -124,9 +124,11 @@ specification.
        stage, and VOUT falls at up to 62 mV/us. No order of RANGE and CLK
        was defined.
      - major
-     - The datasheet defines the order: CLK runs at 20 MHz only while RANGE
-       is high. A range-change bench is not built yet.
-     - pending: range_change bench
+     - The pin table defines the order: CLK runs at 20 MHz only while RANGE
+       is high, so CLK is slowed before RANGE falls and raised after RANGE
+       rises.
+     - range_change bench, row range_change_deviation of the project's
+       configuration
    * - C4
      - Code 8 placed at 3.000 V leaves codes 8 to 15 only 67.5 mV of upward
        trim, while the row took half the total span.

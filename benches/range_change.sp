@@ -1,0 +1,51 @@
+* range_change: whole pump at 25 uA, high to low range and back in the documented order
+.include blocks/patina_pump.spice
+xdut vdd 0 vout vref clk en range trim0 trim1 trim2 trim3 patina_pump
+
+* supply
+vsupply vdd_s 0 {vdd}
+rsupply vdd_s vdd 0.1
+
+* clock: 20 MHz, 2.5 MHz from 2 us to 26 us, through 50 ohm
+vfast fast 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+vslow slow 0 pulse(0 {vdd} 10n 1n 1n 199n 400n)
+bclk clk_s 0 v = (time > 2u && time < 26u) ? v(slow) : v(fast)
+rclk clk_s clk 50
+
+* reference through its source impedance
+vref vref_s 0 1.2
+rref vref_s vref 10k
+
+* pins: range low from 4 us to 24 us, code 8
+ven high 0 {vdd}
+vlow low 0 0
+vrange range_s 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 24u 0 24.001u {vdd})
+ren high en 1k
+rrange range_s range 1k
+rtrim0 low trim0 1k
+rtrim1 low trim1 1k
+rtrim2 low trim2 1k
+rtrim3 high trim3 1k
+
+* load: 25 uA
+iload vout 0 25u
+
+* start in regulation at light load
+* vctrl at 25 uA of the three corners lies on one line of their supply
+.param vctrl_ic = {1.07 + 3.5 * (vdd - 1.8)}
+.ic v(vout)=3.0 v(xdut.xsplit.vctrl)={vctrl_ic} v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.2
++ v(xdut.xsplit.xota.inn)=1.2 v(xdut.xsplit.xota.pi_mid)=1.2
++ v(xdut.xsplit.ctop1)=1.8 v(xdut.xsplit.ctop2)=3.0 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.2
+
+* the bias core has a second, zero-current operating point: start from the running one
+.nodeset v(xdut.xsplit.xbias.pgate)={vdd - 1.05} v(xdut.xsplit.xbias.ngate)=0.59
+
+.tran 2n 30u
+.control
+save v(vout)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata range.txt v(vout)
+.endc
+.end
