@@ -177,3 +177,30 @@ Clamp below the full-load current
    VOUT, so the clamp at 43 to 63 uA held the pump below 200 uA and the
    output sagged by up to 280 mV in a mismatch sample. The knee resistor is
    now 60 kohm, which clamps at 81 to 100 uA a segment at the three corners.
+
+Bias zero-current state at the operating point
+   The constant-gm core has a second, zero-current operating point. Its
+   start-up kick is armed by the running node, which only EN low resets, so
+   a whole-circuit run that starts with EN high can settle in the zero
+   state. In one fast-corner mismatch sample the operating point did: the
+   bias, the OTA and the comparator had no current, the comparator output
+   sat high, and the clock never ran. Every run that starts enabled now sets
+   the bias core's gates with a node set, so the operating point converges
+   to the running state. Start-up from EN is shown by bias_start, startup
+   and reenable. The bias still cannot leave the zero state by itself while
+   EN stays high, for example after a supply dip, which is open.
+
+Conditional corner presets broke the kit parameters
+   A .if block that picked the vctrl preset by supply made ngspice lose the
+   kit's process parameters ("undefined parameter" in the model files), and
+   every whole-circuit run stopped. The preset is now a parameter expression
+   of the supply, which .ic accepts.
+
+Undershoot of floating stack nodes
+   The inner node of a NAND stack, and the node between a driver segment's
+   switch and its current-starving device, float while their switch is off.
+   Charge injection on the phase edges pulls them 0.2 to 0.35 V below
+   ground, which the junction check counts as forward bias and the stress
+   check as up to 2.2 V across a 1.8 V device. This is open: it needs a
+   keeper or more node capacitance, not a wider switch, since the injected
+   charge and the node capacitance both scale with width.

@@ -136,3 +136,9 @@ specification.
      - 3.000 V lies midway between codes 7 and 8, and divider_dc reports the
        smaller of the two excursions from 3.000 V as range_mv.
      - trim_range
+
+Two changes made during the first design depart from the reviewed plan and
+have not been through such a review yet: the edge kick capacitor on each
+bottom plate (see the design notes, switch stage), and the follower that
+drives the PI network's Rin from the soft-start node (design notes, OTA and
+bias).

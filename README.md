@@ -22,7 +22,57 @@ the whole half period. Its main figure is output ripple.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (first-cut transistors of every
+block, the kit's standard cells for the control logic, estimated wire loads),
+in the sign-off run of this revision (`signoff run signoff/patina_pump.toml`,
+started by `bash .ci/run` in a fresh clone). Corners: typical (tt, 1.8 V,
+27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C); rows with mismatch
+take four fixed-seed samples at each corner. Nothing is drawn or extracted
+yet, and the model is not built yet.
+
+| Row | Limit | Typical | Worst over corners and samples | Status |
+|---|---|---|---|---|
+| Output, high range, 200 uA, code 8 | 2.93 to 3.07 V | 2.996 V | 2.993 V (fast) | met |
+| Output, low range, 25 uA, code 8 | 2.93 to 3.07 V | 2.993 V | 2.985 V (fast) | met |
+| Output after trim, high range | 3.000 V +-25 mV | 2.987 to 3.001 V | 2.940 V (slow, sample 3) | 11 of 12 met |
+| Output after trim, low range | 3.000 V +-25 mV | 2.993 to 2.998 V | 2.990 V (fast, sample 2) | met |
+| Untrimmed output (27 C, 1.8 V) | printed | 2.943 to 3.001 V | 2.940 V (fast, sample 3) | stretch |
+| Ripple, 200 uA | at most 25 mV | 2.6 to 6.6 mV | 50.2 mV (fast, sample 3) | 11 of 12 met |
+| Efficiency, 200 uA | at least 55% | 61.6 to 63.2% | 58.2% (fast) | met |
+| Supply current, low range, 25 uA | at most 140 uA | 92.6 to 102.4 uA | | met |
+| Trim step | at most 10 mV | 9.71 mV | 9.71 mV | met |
+| Trim range (smaller side) | at least 70 mV | 70.8 mV | 70.8 mV | met |
+| Load step 20 to 200 uA, deviation | at most 150 mV | 79 mV | 96 mV (fast) | met |
+| Load step, settling to 30 mV | at most 5 us | 3.6 us | 4.7 us (fast) | met |
+| Start-up time to 30 mV | at most 20 us | 16.2 us | 17.2 us (slow) | met |
+| Start-up overshoot | at most 60 mV | 0 mV | 0 mV | met |
+| Bulk junction forward voltage | at most 0.3 V | 0.26 V | 0.47 V (slow) | not met |
+| Device stress over rating | at most 1.0 | 1.02 | 1.14 (fast) | not met |
+| OTA phase margin, high range | at least 60 deg | 73 deg | 73 deg (fast) | met |
+| OTA phase margin, low range | at least 60 deg | 79 deg | 73 deg (slow) | met |
+| OTA DC gain at the regulation point, high range | | 60.4 dB | 55.2 dB (fast) | printed |
+| Bias settling to 2% | at most 2 us | 2.65 us | 3.60 us (slow) | not met |
+| Over-voltage trip | 3.10 to 3.20 V | 3.135 to 3.159 V | 3.134 V (slow) | met |
+| Disabled supply current, 85 C | at most 1 uA | 0.13 uA | 0.84 uA (fast) | stretch, met |
+| Loop phase margin, output noise, model agreement | | | | model not built |
+
+Rows of the project's own configuration:
+
+| Row | Limit | Typical | Worst | Status |
+|---|---|---|---|---|
+| Backward charge per plate edge, 200 uA | at most 0.2 pC | 0.150 pC | 0.2003 pC (fast) | not met |
+| Output rise after a 200 to 20 uA release | at most 75 mV | 77.3 mV | 87.3 mV (fast) | not met |
+| Over-voltage trips during that release | 0 | 0 | 0 | met |
+| Re-enable after 1 us off: time, overshoot | 20 us, 60 mV | 15.5 us, 0 mV | 16.1 us, 0 mV | met |
+| Re-enable: junction, stress | 0.3 V, 1.0 | 0.30 V, 1.03 | 0.34 V, 1.14 (fast) | not met |
+| Range change at 25 uA, excursion | at most 150 mV | 117 mV | 144 mV (fast) | met |
+
+Other figures of the same run at the typical corner, high range, 200 uA: the
+supply current of 528 uA splits into 486 uA for the switch stage, 29.9 uA for
+the OTA, 4.6 uA for the clock generator, 3.1 uA for the bias, 2.5 uA for the
+logic and 2.1 uA for the comparator (the divider draws from VOUT). The top
+plate ends its charging phase 69 mV below VDD. Every row that is not met is
+listed with its cause in signoff/pending.
 
 ## Pins
 
@@ -54,6 +104,13 @@ ripple, efficiency and the supply current split by block. `bash .ci/run` runs
 `make check`, which is the test command: pytest on the model, the trim
 procedure, the netlist writer and every measurement script, then
 `signoff run` on each configuration in signoff/.
+
+Run time of one single-threaded run of each bench, read from the file times
+of the same sign-off run (eight runs at a time on 8 cores): trim 7.4 to 10.4 minutes a sample (three transients), startup
+5.5 to 7.4 minutes, reenable 5.9 to 6.6, load_step 6.0 to 6.7, func_high 3.8
+to 4.8, range_change 3.3 to 3.9, func_low 2.1 to 2.8, disabled under 0.5, and
+bias_start, ota_ac, ov_trip and divider_dc a few seconds each. The whole
+sign-off run took 26 minutes on 8 cores (196 CPU minutes).
 
 Other targets: `make tables` sweeps the gm/ID, on-resistance and inverter
 delay tables of the six device types at the three corners into build/tables,
