@@ -1,6 +1,6 @@
-* bias_start: bias currents and bias_ok after enable, loaded by the OTA and the comparator
+* bias_start: bias currents and bias_ok after enable, loaded by the OTA (a follower at 1.2 V) and the comparator
 xdut en ib_ota ib_ov bias_ok vdd 0 bias
-xota vref vref vctrl vdd ib_ota_load en vdd 0 ota_amp
+xota vref vctrl vctrl vdd ib_ota_load en vdd 0 ota_amp
 xov vov vref en ib_ov_load ov vdd 0 ov_comp
 
 * supplies
@@ -21,7 +21,11 @@ vov vov 0 1.143
 cvctrl vctrl 0 1p
 cbias_ok bias_ok 0 5f
 
-.tran 2n 6u
+* default tolerances leave a 3% charge error that settles over microseconds on
+* these sub-microampere nodes, so the settling time is read at tight tolerance
+.option reltol=1e-5 abstol=1e-14
+
+.tran 0.5n 6u
 .control
 save i(vmeter_ota) i(vmeter_ov) v(bias_ok) v(en)
 run

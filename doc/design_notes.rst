@@ -87,6 +87,24 @@ Bias start-up collapsed at the slow corner
 Testbenches
 -----------
 
+Bias settling read through a numerical error
+   bias_start first read 2.65 us at tt and 3.60 us at the slow corner: the
+   output current dipped by 3.5% when bias_ok switched and crept back over
+   about 3 us. The dip came and went with a 5 fF load on bias_ok, and at
+   reltol 1e-5 it was gone, with the current inside 2% of its final value
+   0.09 us after EN at every corner. The bench now runs at that tolerance.
+   Its OTA load is also a follower at 1.2 V instead of an open loop with
+   both inputs tied, so its output no longer wanders.
+
+False flop upset at the default tolerance
+   In the trim run of one fast-corner mismatch sample, the second range
+   synchronizer flop dropped to 0 on a clock edge at 9.686 us, where the
+   time step had been cut several times, and recovered one cycle later. The
+   pump ran on one segment for a cycle and the ripple read 50 mV. The same
+   run at reltol 1e-4 keeps the flop high, with 6.4 mV of ripple. The trim
+   bench now runs at that tolerance. The other whole-circuit benches run at
+   the default, which moved the mean output by 1.6 mV in func_high at tt.
+
 Loop gain vectors named like functions
    Vectors named mag and ph in an ngspice control block clash with its
    functions and gave wrong phase margins. They were renamed.

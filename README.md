@@ -51,7 +51,7 @@ yet, and the model is not built yet.
 | OTA phase margin, high range | at least 60 deg | 73 deg | 73 deg (fast) | met |
 | OTA phase margin, low range | at least 60 deg | 79 deg | 73 deg (slow) | met |
 | OTA DC gain at the regulation point, high range | | 60.4 dB | 55.2 dB (fast) | printed |
-| Bias settling to 2% | at most 2 us | 2.65 us | 3.60 us (slow) | not met |
+| Bias settling to 2% | at most 2 us | 0.09 us | 0.10 us (slow) | met |
 | Over-voltage trip | 3.10 to 3.20 V | 3.135 to 3.159 V | 3.134 V (slow) | met |
 | Disabled supply current, 85 C | at most 1 uA | 0.13 uA | 0.84 uA (fast) | stretch, met |
 | Loop phase margin, output noise, model agreement | | | | model not built |
