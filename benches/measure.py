@@ -76,6 +76,16 @@ def extreme_deviation(time, values, start, stop, reference):
     return float(offsets[index])
 
 
+def overshoot(time, values, start, stop, reference):
+    """Highest point above reference in the window, never below zero.
+
+    A rise from below (a start-up, a recovery after a dip) must not hide an
+    overshoot, so this looks only upwards.
+    """
+    _, window_v = _window(time, values, start, stop)
+    return max(float(window_v.max() - reference), 0.0)
+
+
 def settle_time(time, values, start, final, band):
     """Time from start until values stay within band of final to the end."""
     time = np.asarray(time, dtype=float)

@@ -184,14 +184,14 @@ def load_step(folder):
     except MeasureError:
         # not settled before the release: report the whole window as a lower bound
         settle, settled = STEP_DOWN - STEP_UP, 0
-    release = measure.extreme_deviation(time, vout, STEP_DOWN, stop, heavy)
+    release = measure.overshoot(time, vout, STEP_DOWN, stop, heavy)
     supply = supply_voltage()
     trips = int(np.count_nonzero((data["v(xdut.ov)"][1:] >= supply / 2) & (data["v(xdut.ov)"][:-1] < supply / 2)))
     return {
         "deviation_mv": abs(deviation) * 1e3,
         "settle_us": settle * 1e6,
         "settled": settled,
-        "release_overshoot_mv": max(release, 0.0) * 1e3,
+        "release_overshoot_mv": release * 1e3,
         "release_peak_v": float(np.max(vout[time >= STEP_DOWN])),
         "ov_trips": trips,
         "vout_light_v": light,

@@ -102,7 +102,7 @@ def main(argv):
         time, vout = data["time"], data["v(vout)"]
         final = measure.mean(time, vout, STOP - WINDOW, STOP)
         settle = measure.settle_time(time, vout, ENABLE, final, BAND)
-        overshoot = measure.extreme_deviation(time, vout, ENABLE, STOP, final)
+        overshoot = measure.overshoot(time, vout, ENABLE, STOP, final)
     except (whole.SimulationError, measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -112,7 +112,7 @@ def main(argv):
     print(f"worst stress: {ratings[worst_device][0]}")
     figures = {
         "settle_us": settle * 1e6,
-        "overshoot_mv": max(overshoot, 0.0) * 1e3,
+        "overshoot_mv": overshoot * 1e3,
         "vout_final_v": final,
         "junction_fwd_v": forward[worst_junction],
         "stress_ratio": stress[worst_device] / ratings[worst_device][2],

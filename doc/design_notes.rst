@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while the blocks were designed, with its
-cause and the fix now in the circuit. Figures come from schematic runs at the
-named corner.
+cause and the fix now in the circuit. Every figure comes from a schematic
+simulation at the named corner: the design-time test decks of each block,
+which are not kept, unless a bench of this repository is named.
 
 Divider
 -------
@@ -121,6 +122,13 @@ Trim pin without a ground node
    A source line with one node was accepted without an error and left a trim
    pin at 0.84 V, so the trim inverter drew crowbar current. Every pin of the
    benches is now driven through 1 kohm from a source to node 0.
+
+Start-up overshoot read as zero
+   startup and reenable took the overshoot as the largest deviation from the
+   final output with its sign, which a start-up from 0 V, or the dip of a
+   re-enable, always makes negative, so the overshoot read 0 mV at every
+   corner. The overshoot is now the highest point above the final output,
+   and the release overshoot of load_step is read the same way.
 
 Time step of the whole-circuit runs
    func_high at tt took 10 minutes of CPU for 10 us, because a 0.2 ns print

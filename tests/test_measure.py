@@ -179,3 +179,17 @@ def test_reverse_charge_counts_only_backward_flow():
     assert measure.reverse_charge(time, current, source, destination, 0, 1e-6) == pytest.approx(0.25e-9, rel=1e-2)
     assert measure.reverse_charge(time, current, destination, source, 0, 1e-6) == pytest.approx(0.75e-9, rel=1e-2)
     assert measure.reverse_charge(time, -current, source, destination, 0, 1e-6) == pytest.approx(0.25e-9, rel=1e-2)
+
+
+def test_overshoot_after_a_rise_from_zero():
+    time = np.linspace(0, 20e-6, 20001)
+    # rises from 0 to 3 V by 5 us, then a 50 mV bump at 10 us
+    wave = np.minimum(time / 5e-6, 1.0) * 3.0 + 0.05 * np.exp(-((time - 10e-6) / 1e-6) ** 2)
+    assert measure.overshoot(time, wave, 0, 20e-6, 3.0) == pytest.approx(0.05, abs=1e-3)
+    # the deficit at the start is larger, and must not hide it
+    assert abs(measure.extreme_deviation(time, wave, 0, 20e-6, 3.0)) > 2.9
+
+
+def test_overshoot_never_negative():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.overshoot(time, 2.9 + 0 * time, 0, 1e-6, 3.0) == 0.0

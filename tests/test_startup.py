@@ -35,3 +35,32 @@ def test_deck_checks_every_terminal_pair():
 def test_reenable_deck_starts_in_regulation():
     text, _ = startup.deck("* header", "cells.spice", DEVICES, reenable=True, vdd=1.71)
     assert "vctrl)=0.559" in text
+
+
+def test_startup_figures_catch_an_overshoot(tmp_path, monkeypatch):
+    import numpy as np
+
+    time = np.linspace(0, startup.STOP, 24001)
+    vout = np.where(time < startup.ENABLE, 0.0,
+                    np.minimum((time - startup.ENABLE) / 5e-6, 1.0) * 3.0
+                    + 0.08 * np.exp(-((time - 10e-6) / 1e-6) ** 2))
+    with open(tmp_path / "vout.txt", "w") as handle:
+        handle.write(" time v(vout)\n")
+        for a, b in zip(time, vout):
+            handle.write(f" {a:.12e} {b:.12e}\n")
+    output = "junction 0 0.1\nstress 0 1.0\nstress 1 1.0\n"
+    monkeypatch.setattr(startup.whole, "environment", lambda: ("* header", str(tmp_path / "cells.spice"), str(tmp_path)))
+    monkeypatch.setattr(startup.whole, "run_deck", lambda folder, name, text: output)
+    monkeypatch.setattr(startup.netlist, "read_subcircuits", lambda text: {})
+    monkeypatch.setattr(startup.netlist, "flatten", lambda *args: DEVICES)
+    monkeypatch.setattr(startup.netlist, "junctions", lambda devices: [("a", "b")])
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    printed = []
+    monkeypatch.setattr("builtins.print", lambda *args, **kwargs: printed.append(" ".join(map(str, args))))
+    assert startup.main([]) == 0
+    figures = dict(line.split(" = ") for line in printed if " = " in line)
+    assert float(figures["overshoot_mv"]) == pytest.approx(80, abs=0.5)
+    # the bump leaves the 30 mV band where exp(-x^2) = 3/8, about 1 us after its peak
+    assert float(figures["settle_us"]) == pytest.approx(10 + (-np.log(3 / 8)) ** 0.5 - 1, abs=0.05)
+    assert float(figures["stress_ratio"]) == pytest.approx(1.0 / 1.95, rel=1e-3)
