@@ -22,9 +22,6 @@ def deck(header, netlist, mode, code, vdd):
     return "\n".join([
         "* trim: whole pump at one trim code",
         header,
-        # at the default tolerance one long run flipped a synchronizer flop that
-        # holds at 1e-4, and the ripple row reads that run
-        ".option reltol=1e-4",
         f".include {netlist}",
         whole.harness(mode["frequency"], mode["range_high"], code, mode["load"]),
         whole.regulation_ic(vdd),

@@ -102,9 +102,10 @@ False flop upset at the default tolerance
    synchronizer flop dropped to 0 on a clock edge at 9.686 us, where the
    time step had been cut several times, and recovered one cycle later. The
    pump ran on one segment for a cycle and the ripple read 50 mV. The same
-   run at reltol 1e-4 keeps the flop high, with 6.4 mV of ripple. The trim
-   bench now runs at that tolerance. The other whole-circuit benches run at
-   the default, which moved the mean output by 1.6 mV in func_high at tt.
+   run at reltol 1e-4 keeps the flop high, with 6.4 mV of ripple. The whole
+   trim bench at reltol 1e-4 then failed its operating point in a slow-corner
+   sample (time step too small at the deep n-well substrate diode), so it
+   runs at the default tolerance and the ripple row stays listed as open.
 
 Loop gain vectors named like functions
    Vectors named mag and ph in an ngspice control block clash with its

@@ -24,8 +24,11 @@ the whole half period. Its main figure is output ripple.
 
 Every figure below comes from the schematic (first-cut transistors of every
 block, the kit's standard cells for the control logic, estimated wire loads),
-in the sign-off run of this revision (`signoff run signoff/patina_pump.toml`,
-started by `bash .ci/run` in a fresh clone). Corners: typical (tt, 1.8 V,
+in `signoff run signoff/patina_pump.toml` as `bash .ci/run` starts it in a
+fresh clone. The trim rows and the run times come from a run of this circuit
+with the present trim bench, and the other rows from a later run of the same
+circuit with the present benches, which differed from the first only in how
+bias_start and the overshoots are read. Corners: typical (tt, 1.8 V,
 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C); rows with mismatch
 take four fixed-seed samples at each corner. Nothing is drawn or extracted
 yet, and the model is not built yet.
@@ -45,7 +48,7 @@ yet, and the model is not built yet.
 | Load step 20 to 200 uA, deviation | at most 150 mV | 79 mV | 96 mV (fast) | met |
 | Load step, settling to 30 mV | at most 5 us | 3.6 us | 4.7 us (fast) | met |
 | Start-up time to 30 mV | at most 20 us | 16.2 us | 17.2 us (slow) | met |
-| Start-up overshoot | at most 60 mV | 0 mV | 0 mV | met |
+| Start-up overshoot | at most 60 mV | 2.1 mV | 2.4 mV (slow) | met |
 | Bulk junction forward voltage | at most 0.3 V | 0.26 V | 0.47 V (slow) | not met |
 | Device stress over rating | at most 1.0 | 1.02 | 1.14 (fast) | not met |
 | OTA phase margin, high range | at least 60 deg | 73 deg | 73 deg (fast) | met |
@@ -63,7 +66,7 @@ Rows of the project's own configuration:
 | Backward charge per plate edge, 200 uA | at most 0.2 pC | 0.150 pC | 0.2003 pC (fast) | not met |
 | Output rise after a 200 to 20 uA release | at most 75 mV | 77.3 mV | 87.3 mV (fast) | not met |
 | Over-voltage trips during that release | 0 | 0 | 0 | met |
-| Re-enable after 1 us off: time, overshoot | 20 us, 60 mV | 15.5 us, 0 mV | 16.1 us, 0 mV | met |
+| Re-enable after 1 us off: time, overshoot | 20 us, 60 mV | 15.5 us, 2.1 mV | 16.1 us (fast), 2.1 mV (tt) | met |
 | Re-enable: junction, stress | 0.3 V, 1.0 | 0.30 V, 1.03 | 0.34 V, 1.14 (fast) | not met |
 | Range change at 25 uA, excursion | at most 150 mV | 117 mV | 144 mV (fast) | met |
 
@@ -110,7 +113,8 @@ of the same sign-off run (eight runs at a time on 8 cores): trim 7.4 to 10.4 min
 5.5 to 7.4 minutes, reenable 5.9 to 6.6, load_step 6.0 to 6.7, func_high 3.8
 to 4.8, range_change 3.3 to 3.9, func_low 2.1 to 2.8, disabled under 0.5, and
 bias_start, ota_ac, ov_trip and divider_dc a few seconds each. The whole
-sign-off run took 26 minutes on 8 cores (196 CPU minutes).
+sign-off run took 26 minutes on 8 cores (196 CPU minutes), and the later one,
+with the trim bench briefly at a tighter tolerance, 38 minutes.
 
 Other targets: `make tables` sweeps the gm/ID, on-resistance and inverter
 delay tables of the six device types at the three corners into build/tables,
