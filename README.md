@@ -25,12 +25,9 @@ the whole half period. Its main figure is output ripple.
 Every figure below comes from the schematic (first-cut transistors of every
 block, the kit's standard cells for the control logic, estimated wire loads),
 in `signoff run signoff/patina_pump.toml` as `bash .ci/run` starts it in a
-fresh clone. The trim rows and the run times come from a run of this circuit
-with the present trim bench, and the other rows from a later run of the same
-circuit with the present benches, which differed from the first only in how
-bias_start and the overshoots are read. Corners: typical (tt, 1.8 V,
-27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C); rows with mismatch
-take four fixed-seed samples at each corner. Nothing is drawn or extracted
+fresh clone of this revision, which ended in SIGNOFF OPEN. Corners: typical
+(tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C); rows
+with mismatch take four fixed-seed samples at each corner. Nothing is drawn or extracted
 yet, and the model is not built yet.
 
 | Row | Limit | Typical | Worst over corners and samples | Status |
@@ -109,12 +106,12 @@ procedure, the netlist writer and every measurement script, then
 `signoff run` on each configuration in signoff/.
 
 Run time of one single-threaded run of each bench, read from the file times
-of the same sign-off run (eight runs at a time on 8 cores): trim 7.4 to 10.4 minutes a sample (three transients), startup
-5.5 to 7.4 minutes, reenable 5.9 to 6.6, load_step 6.0 to 6.7, func_high 3.8
-to 4.8, range_change 3.3 to 3.9, func_low 2.1 to 2.8, disabled under 0.5, and
-bias_start, ota_ac, ov_trip and divider_dc a few seconds each. The whole
-sign-off run took 26 minutes on 8 cores (196 CPU minutes), and the later one,
-with the trim bench briefly at a tighter tolerance, 38 minutes.
+of the same sign-off run (up to eight runs at a time on 8 cores): trim 6.2 to
+8.8 minutes a sample (three transients), startup 5.7 to 6.4, reenable 5.1 to
+6.0, load_step 4.9 to 6.0, func_high 3.0 to 3.7, range_change 2.5 to 3.2,
+func_low 2.1 to 2.4, disabled 0.3, and bias_start, ota_ac, ov_trip and
+divider_dc a few seconds each. The whole sign-off run took 23 minutes on 8
+cores (168 CPU minutes), so a 2-core machine needs about 90 minutes.
 
 Other targets: `make tables` sweeps the gm/ID, on-resistance and inverter
 delay tables of the six device types at the three corners into build/tables,
