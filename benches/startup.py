@@ -29,8 +29,8 @@ def voltage(node):
 def deck(header, cells, devices, reenable, vdd):
     pairs = netlist.junctions(devices)
     if reenable:
-        # enabled and regulating, low for 1 us, then enabled again
-        enable = f"pwl(0 {{vdd}} {ENABLE - 1e-6:.4g} {{vdd}} {ENABLE - 1e-6 + 1e-9:.4g} 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
+        # regulating at the operating point, low from 1 ns until ENABLE, then enabled again
+        enable = f"pwl(0 {{vdd}} 1e-09 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
     else:
         enable = f"pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
     lines = [
@@ -81,7 +81,7 @@ def main(argv):
         print("usage: startup.py [reenable]", file=sys.stderr)
         return 2
     try:
-        header, cells, folder = whole.environment()
+        header, cells, folder, supply = whole.environment()
         with open(cells) as handle:
             text = handle.read()
         with open(os.path.join(whole.ROOT, "blocks", "patina_pump.spice")) as handle:
@@ -89,7 +89,7 @@ def main(argv):
         devices = netlist.flatten(netlist.read_subcircuits(text), "patina_pump", "xdut", BENCH_NODES, SCOPE)
         if not devices:
             raise whole.SimulationError("no devices found in the switch stage and divider")
-        text, pairs = deck(header, cells, devices, reenable, float(os.environ["SIGNOFF_VDD"]))
+        text, pairs = deck(header, cells, devices, reenable, supply)
         output = whole.run_deck(folder, "startup", text)
 
         forward = parse_maxima(output, "junction", len(pairs))

@@ -60,9 +60,8 @@ def run(folder, name, text, mode):
 
 def main():
     try:
-        header, netlist, folder = whole.environment()
+        header, netlist, folder, supply = whole.environment()
         trim_header = whole.header_at(header, temp=27, vdd=1.8)
-        supply = float(os.environ["SIGNOFF_VDD"])
         markers = []
 
         marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, HIGH, trim.DEFAULT_CODE, 1.8), HIGH)

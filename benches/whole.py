@@ -114,10 +114,15 @@ def printed_value(output, name):
 
 
 def environment():
+    """Header text, netlist path, run folder and corner supply of a command bench."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not set: {', '.join(missing)}")
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {error}") from error
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
-    return header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    return header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"], supply

@@ -49,13 +49,12 @@ def test_startup_figures_catch_an_overshoot(tmp_path, monkeypatch):
         for a, b in zip(time, vout):
             handle.write(f" {a:.12e} {b:.12e}\n")
     output = "junction 0 0.1\nstress 0 1.0\nstress 1 1.0\n"
-    monkeypatch.setattr(startup.whole, "environment", lambda: ("* header", str(tmp_path / "cells.spice"), str(tmp_path)))
+    monkeypatch.setattr(startup.whole, "environment", lambda: ("* header", str(tmp_path / "cells.spice"), str(tmp_path), 1.8))
     monkeypatch.setattr(startup.whole, "run_deck", lambda folder, name, text: output)
     monkeypatch.setattr(startup.netlist, "read_subcircuits", lambda text: {})
     monkeypatch.setattr(startup.netlist, "flatten", lambda *args: DEVICES)
     monkeypatch.setattr(startup.netlist, "junctions", lambda devices: [("a", "b")])
     (tmp_path / "cells.spice").write_text("")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     printed = []
     monkeypatch.setattr("builtins.print", lambda *args, **kwargs: printed.append(" ".join(map(str, args))))
     assert startup.main([]) == 0

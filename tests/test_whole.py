@@ -38,3 +38,18 @@ def test_printed_value():
         whole.printed_value(output, "missing")
     with pytest.raises(whole.SimulationError):
         whole.printed_value(output + "x = 2\n", "x")
+
+
+def test_environment_needs_every_variable(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    for name, value in (("SIGNOFF_HEADER", str(header)), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.71"), ("SIGNOFF_TEMP", "-40")):
+        monkeypatch.setenv(name, value)
+    assert whole.environment() == (HEADER, "cells.spice", str(tmp_path), 1.71)
+    monkeypatch.setenv("SIGNOFF_VDD", "low")
+    with pytest.raises(whole.SimulationError):
+        whole.environment()
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(whole.SimulationError):
+        whole.environment()
