@@ -7,7 +7,9 @@ vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.1
 
 * clock at 20 MHz, 1 ns edges, through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+* the edges are written point by point, so the solver steps through every clock edge
+vclk clk_s 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {vdd} 25n {vdd}
++ 25.1n {0.9*vdd} 25.2n {0.8*vdd} 25.3n {0.7*vdd} 25.4n {0.6*vdd} 25.5n {0.5*vdd} 25.6n {0.4*vdd} 25.7n {0.3*vdd} 25.8n {0.2*vdd} 25.9n {0.1*vdd} 26n 0 50n 0) td=10n r=0
 rclk clk_s clk 50
 
 * reference through its source impedance

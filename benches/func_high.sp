@@ -1,7 +1,7 @@
 * func_high: whole pump in regulation, high range, 200 uA, default trim code
 .include blocks/patina_pump.spice
-xdut vdd_logic vdd_clock vdd_core vdd_bias vdd_ota vdd_divider vdd_ov 0 vout vref clk en range
-+ trim0 trim1 trim2 trim3 patina_pump_split
+xdut vdd_logic vdd_clock vdd_core vdd_charge1 vdd_charge2 vdd_bias vdd_ota vdd_divider vdd_ov 0
++ vout vout_switch1 vout_switch2 vref clk en range trim0 trim1 trim2 trim3 patina_pump_split
 
 * supplies, one source a block to split the current
 vlogic vdd_logic vdd 0
@@ -11,11 +11,19 @@ vbias vdd_bias vdd 0
 vota vdd_ota vdd 0
 vdivider vdd_divider vdd 0
 vov vdd_ov vdd 0
+
+* switch currents, positive forwards
+vcharge1 vdd vdd_charge1 0
+vcharge2 vdd vdd_charge2 0
+vswitch1 vout_switch1 vout 0
+vswitch2 vout_switch2 vout 0
 vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.1
 
 * clock at 20 MHz, 1 ns edges, through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+* the edges are written point by point, so the solver steps through every clock edge
+vclk clk_s 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {vdd} 25n {vdd}
++ 25.1n {0.9*vdd} 25.2n {0.8*vdd} 25.3n {0.7*vdd} 25.4n {0.6*vdd} 25.5n {0.5*vdd} 25.6n {0.4*vdd} 25.7n {0.3*vdd} 25.8n {0.2*vdd} 25.9n {0.1*vdd} 26n 0 50n 0) td=10n r=0
 rclk clk_s clk 50
 
 * reference through its source impedance
@@ -38,40 +46,38 @@ iload vout 0 200u
 * start in regulation
 * vctrl at full load of the three corners lies on one line of their supply
 .param vctrl_ic = {0.874 + 3.5 * (vdd - 1.8)}
-.ic v(vout)=3.0 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.2
+.ic v(vout)=2.995 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.2
 + v(xdut.xota.inn)=1.2 v(xdut.xota.pi_mid)=1.2
 + v(xdut.ctop1)=1.75 v(xdut.ctop2)=3.05 v(xdut.cbot1)=0 v(xdut.cbot2)=1.3
 
 * the bias core has a second, zero-current operating point: start from the running one
 .nodeset v(xdut.xbias.pgate)={vdd - 1.05} v(xdut.xbias.ngate)=0.59
 
-.tran 1n 10u
+.tran 1n 5u
 .control
-save v(vout) v(vdd) v(xdut.ctop1) v(xdut.phi1) v(xdut.ctop1_d) v(xdut.ctop2_d) v(xdut.vout_d) v(vdd_core) i(vlogic) i(vclock) i(vcore) i(vbias) i(vota) i(vdivider) i(vov)
-+ @m.xdut.xcore.xout1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xout2.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xcharge1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xcharge2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) v(vdd) v(xdut.phi1) v(xdut.ctop1_d) v(xdut.ctop2_d) i(vlogic) i(vclock) i(vcore) i(vcharge1) i(vcharge2) i(vbias) i(vota)
++ i(vdivider) i(vov) i(vswitch1) i(vswitch2)
++ v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
 run
 set wr_singlescale
 set wr_vecnames
-let out1 = @m.xdut.xcore.xout1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let out2 = @m.xdut.xcore.xout2.msky130_fd_pr__pfet_g5v0d10v5[id]
-let charge1 = @m.xdut.xcore.xcharge1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let charge2 = @m.xdut.xcore.xcharge2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let supply_v = v(vdd)
-let top1 = v(xdut.ctop1)
+let top1 = v(xdut.ctop1_d)
+let top2 = v(xdut.ctop2_d)
 let phase1 = v(xdut.phi1)
-let core_top1 = v(xdut.ctop1_d)
-let core_top2 = v(xdut.ctop2_d)
-let core_out = v(xdut.vout_d)
-let core_supply = v(vdd_core)
+let charge1 = i(vcharge1)
+let charge2 = i(vcharge2)
+let out1 = i(vswitch1)
+let out2 = i(vswitch2)
 let idd_logic = -i(vlogic)
 let idd_clock = -i(vclock)
-let idd_core = -i(vcore)
+let idd_core = -i(vcore) + i(vcharge1) + i(vcharge2)
 let idd_bias = -i(vbias)
 let idd_ota = -i(vota)
 let idd_divider = -i(vdivider)
 let idd_ov = -i(vov)
-wrdata pump.txt v(vout) supply_v top1 phase1 out1 out2 charge1 charge2 core_top1 core_top2 core_out core_supply
+wrdata pump.txt v(vout) supply_v top1 top2 phase1 out1 out2 charge1 charge2
 + idd_logic idd_clock idd_core idd_bias idd_ota idd_divider idd_ov
+wrdata logic.txt v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
 .endc
 .end

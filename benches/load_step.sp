@@ -1,7 +1,7 @@
 * load_step: whole pump, 20 to 200 uA load step and release, high range, default trim code
 .include blocks/patina_pump.spice
-xdut vdd_logic vdd_clock vdd_core vdd_bias vdd_ota vdd_divider vdd_ov 0 vout vref clk en range
-+ trim0 trim1 trim2 trim3 patina_pump_split
+xdut vdd_logic vdd_clock vdd_core vdd_charge1 vdd_charge2 vdd_bias vdd_ota vdd_divider vdd_ov 0
++ vout vout_switch1 vout_switch2 vref clk en range trim0 trim1 trim2 trim3 patina_pump_split
 
 * supplies, one source a block to split the current
 vlogic vdd_logic vdd 0
@@ -11,11 +11,19 @@ vbias vdd_bias vdd 0
 vota vdd_ota vdd 0
 vdivider vdd_divider vdd 0
 vov vdd_ov vdd 0
+
+* switch currents, positive forwards
+vcharge1 vdd vdd_charge1 0
+vcharge2 vdd vdd_charge2 0
+vswitch1 vout_switch1 vout 0
+vswitch2 vout_switch2 vout 0
 vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.1
 
 * clock at 20 MHz, 1 ns edges, through 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+* the edges are written point by point, so the solver steps through every clock edge
+vclk clk_s 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {vdd} 25n {vdd}
++ 25.1n {0.9*vdd} 25.2n {0.8*vdd} 25.3n {0.7*vdd} 25.4n {0.6*vdd} 25.5n {0.5*vdd} 25.6n {0.4*vdd} 25.7n {0.3*vdd} 25.8n {0.2*vdd} 25.9n {0.1*vdd} 26n 0 50n 0) td=10n r=0
 rclk clk_s clk 50
 
 * reference through its source impedance
@@ -48,9 +56,11 @@ iload vout 0 pwl(0 20u 4u 20u 4.01u 200u 12u 200u 12.01u 20u)
 .tran 1n 20u
 .control
 save v(vout) v(xdut.ov)
++ v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(vout) v(xdut.ov)
+wrdata logic.txt v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
 .endc
 .end

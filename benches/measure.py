@@ -128,15 +128,103 @@ def efficiency(time, vout, iload, vdd, idd, start, stop):
     return power_out / power_in
 
 
-def reverse_charge(time, current, forward_from, forward_to, start, stop):
-    """Charge through a switch against its forward direction.
+def backward_charge(time, current, forward_from, forward_to, start, stop):
+    """Charge a switch carried backwards, from its terminal current read positive forwards.
 
-    The kit's drain current reads the same in both directions, so the channel
-    current is taken to flow backwards while the forward destination sits
-    above the forward source.
+    Over each stretch of the window in which the forward destination sits above
+    the forward source, the net charge is taken, and counted where it flowed
+    backwards. Charge that only couples through the device's capacitances flows
+    in and out within one stretch and nets out.
     """
-    backward = np.where(np.asarray(forward_to) > np.asarray(forward_from), np.abs(np.asarray(current)), 0.0)
-    return mean(time, backward, start, stop) * (stop - start)
+    window_t, window_i = _window(time, current, start, stop)
+    reversed_bias = np.interp(window_t, time, np.asarray(forward_to, dtype=float)) > \
+        np.interp(window_t, time, np.asarray(forward_from, dtype=float))
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(window_t) * (window_i[1:] + window_i[:-1]) / 2)))
+    total = 0.0
+    index = 0
+    while index < window_t.size:
+        if not reversed_bias[index]:
+            index += 1
+            continue
+        end = index
+        while end + 1 < window_t.size and reversed_bias[end + 1]:
+            end += 1
+        net = charge[end] - charge[index]
+        total += max(-net, 0.0)
+        index = end + 1
+    return float(total)
+
+
+def levels(time, values, vdd):
+    """Logic transitions of a waveform as (time, new level), with 30 and 70 percent thresholds.
+
+    A waveform that starts between the thresholds takes the level it first reaches.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    low, high = 0.3 * vdd, 0.7 * vdd
+    state = None
+    transitions = []
+    for index in range(time.size):
+        value = values[index]
+        if value >= high and state != 1:
+            if state is not None:
+                transitions.append((float(time[index]), 1))
+            state = 1
+        elif value <= low and state != 0:
+            if state is not None:
+                transitions.append((float(time[index]), 0))
+            state = 0
+    if state is None:
+        raise MeasureError("the waveform never reaches a logic level")
+    return transitions
+
+
+def level_at(time, values, instant, vdd):
+    value = float(np.interp(instant, time, values))
+    if 0.3 * vdd < value < 0.7 * vdd:
+        return None
+    return int(value >= 0.7 * vdd)
+
+
+CLOCK_TO_Q = 2e-9
+
+
+def logic_upsets(time, clock, reset_b, flops, latches, vdd):
+    """Output changes of flops and latches that their inputs do not explain.
+
+    flops: (d, q) waveforms of rising-edge flops on clock, cleared while reset_b
+    is low. latches: (d, q) waveforms of latches open while clock is low. A flop
+    may change within CLOCK_TO_Q of a rising clock edge, to the level its D had
+    at that edge, or fall while reset_b is low. A latch may change while open,
+    or within CLOCK_TO_Q of closing, to the level of its D.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = [instant for instant, level in levels(time, clock, vdd) if level == 1]
+    upsets = 0
+    for d, q in flops:
+        for instant, level in levels(time, q, vdd):
+            if level == 0 and level_at(time, reset_b, instant, vdd) == 0:
+                continue
+            before = [edge for edge in edges if edge <= instant]
+            if not before or instant - before[-1] > CLOCK_TO_Q:
+                upsets += 1
+                continue
+            if level_at(time, d, before[-1], vdd) != level:
+                upsets += 1
+    for d, q in latches:
+        for instant, level in levels(time, q, vdd):
+            window = (time >= instant - CLOCK_TO_Q) & (time <= instant)
+            open_latch = np.any(np.asarray(clock)[window] < 0.5 * vdd) or level_at(time, clock, instant, vdd) == 0
+            if not open_latch or level_at(time, d, instant, vdd) not in (level, None):
+                upsets += 1
+    return upsets
+
+
+def window_drift(time, values, start, stop):
+    """Change of the mean between the second and the first half of a window."""
+    middle = (start + stop) / 2
+    return mean(time, values, middle, stop) - mean(time, values, start, middle)
 
 
 def phase_margin(frequency, gain_real, gain_imag):
@@ -183,43 +271,3 @@ def trim_figures(vout_by_code, nominal=3.0):
     upward = values[-1] - nominal
     downward = nominal - values[0]
     return {"step_mv": float(steps.max() * 1e3), "range_mv": float(min(upward, downward) * 1e3)}
-
-
-def worst_forward(junctions, voltages):
-    """Largest forward voltage over junctions given as (anode, cathode) node pairs."""
-    worst = None
-    for anode, cathode in junctions:
-        if anode not in voltages or cathode not in voltages:
-            raise MeasureError(f"junction {anode}-{cathode} has a node that was not saved")
-        forward = float(np.max(np.asarray(voltages[anode]) - np.asarray(voltages[cathode])))
-        if worst is None or forward > worst[0]:
-            worst = (forward, anode, cathode)
-    if worst is None:
-        raise MeasureError("no junctions to check")
-    return worst
-
-
-def worst_stress(devices, voltages):
-    """Largest terminal-to-terminal voltage as a share of the rating.
-
-    devices: (name, [terminal nodes], rating in volts). Node '0' is ground.
-    """
-    worst = None
-    for name, nodes, rating in devices:
-        waves = []
-        for node in nodes:
-            if node == "0":
-                waves.append(0.0)
-            elif node in voltages:
-                waves.append(np.asarray(voltages[node]))
-            else:
-                raise MeasureError(f"device {name} node {node} was not saved")
-        for first in range(len(waves)):
-            for second in range(first + 1, len(waves)):
-                across = float(np.max(np.abs(np.asarray(waves[first]) - np.asarray(waves[second]))))
-                ratio = across / rating
-                if worst is None or ratio > worst[0]:
-                    worst = (ratio, name)
-    if worst is None:
-        raise MeasureError("no devices to check")
-    return worst

@@ -2,8 +2,10 @@
 
 Only what the stress and junction checks need: MOSFETs of the kit with their
 four terminals, named as ngspice names nodes inside subcircuit instances.
+Passive devices and diodes carry no rating here and are passed over.
 """
 
+import os
 import re
 
 RATINGS = {
@@ -35,6 +37,26 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def read_with_includes(path, depth=0):
+    """A netlist file's text with its .include files read in."""
+    if depth > 4:
+        raise NetlistError(f"includes nest too deep at {path}")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    parts = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+[\"']?([^\"'\s]+)", line, re.IGNORECASE)
+        if match:
+            included = os.path.join(os.path.dirname(path), match.group(1))
+            parts.append(read_with_includes(included, depth + 1))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
 
 
 def read_subcircuits(text):
@@ -105,6 +127,8 @@ def flatten(subcircuits, top, prefix, port_nodes, scope=None):
             devices.append((path, model, [node_name(node) for node in nodes]))
         elif model in subcircuits:
             devices.extend(flatten(subcircuits, model, path, [node_name(node) for node in nodes], scope))
+        elif "fet" in model:
+            raise NetlistError(f"{path} is a {model}, whose voltage rating is not known")
         elif model.startswith("sky130_"):
             continue
         else:

@@ -1,7 +1,8 @@
 * ota_ac: OTA loop gain in unity gain with the driver load, both ranges
 xdut vin_p inn vctrl range_hi ib_ota en vdd 0 ota_amp
 xbias en ib_ota ib_ov bias_ok vdd 0 bias
-xload phi1 phi2 range_hi en vctrl cbot1 ctop1 cbot2 ctop2 vout vdd 0 pump_core
+xload phi1 phi2 range_hi en vctrl kick1 kick2 cbot1 ctop1 cbot2 ctop2 pw1 pw2 nw1 nw2
++ vdd vdd vout vout vout vdd 0 pump_core
 
 * supplies
 vsupply vdd 0 {vdd}

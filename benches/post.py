@@ -108,18 +108,39 @@ def disabled(folder):
     return {"idd_ua": measure.mean(time, data["idd"], stop - 2e-6, stop) * 1e6}
 
 
+LOGIC_COLUMNS = ["v(xdut.xlogic.clk_in)", "v(en)", "v(xdut.bias_ok)", "v(xdut.xlogic.run_sync_0)",
+                 "v(xdut.xlogic.run_sync_1)", "v(xdut.ov)", "v(xdut.xlogic.ov_sync_0)", "v(xdut.xlogic.ov_sync_1)",
+                 "v(range)", "v(xdut.xlogic.range_sync_0)", "v(xdut.range_hi)", "v(xdut.xlogic.gate_en)",
+                 "v(xdut.xlogic.gate_latch)"]
+
+
+def logic_figures(folder, supply, prefix="xdut"):
+    """Synchronizer and clock-gate upsets of a whole-pump run, from logic.txt."""
+    columns = [column.replace("xdut", prefix, 1) for column in LOGIC_COLUMNS]
+    data = measure.read_wrdata(os.path.join(folder, "logic.txt"), columns)
+    wave = dict(zip(LOGIC_COLUMNS, (data[column] for column in columns)))
+    logic = "v(xdut.xlogic.{})".format
+    flops = [(wave["v(xdut.bias_ok)"], wave[logic("run_sync_0")]),
+             (wave[logic("run_sync_0")], wave[logic("run_sync_1")]),
+             (wave["v(xdut.ov)"], wave[logic("ov_sync_0")]),
+             (wave[logic("ov_sync_0")], wave[logic("ov_sync_1")]),
+             (wave["v(range)"], wave[logic("range_sync_0")]),
+             (wave[logic("range_sync_0")], wave["v(xdut.range_hi)"])]
+    latches = [(wave[logic("gate_en")], wave[logic("gate_latch")])]
+    upsets = measure.logic_upsets(data["time"], wave[logic("clk_in")], wave["v(en)"], flops, latches, supply)
+    return {"logic_upsets": upsets}
+
+
 def pump_figures(folder, period, load):
-    names = ["v(vout)", "supply_v", "top1", "phase1", "out1", "out2", "charge1", "charge2",
-             "core_top1", "core_top2", "core_out", "core_supply"]
+    names = ["v(vout)", "supply_v", "top1", "top2", "phase1", "out1", "out2", "charge1", "charge2"]
     blocks = ["logic", "clock", "core", "bias", "ota", "divider", "ov"]
     data = measure.read_wrdata(os.path.join(folder, "pump.txt"), names + [f"idd_{block}" for block in blocks])
     time, vout = data["time"], data["v(vout)"]
     stop = time[-1]
     start = stop - round(0.4 * stop / period) * period
-    middle = (start + stop) / 2
     figures = {
         "vout_mean_v": measure.mean(time, vout, start, stop),
-        "vout_drift_mv": (measure.mean(time, vout, middle, stop) - measure.mean(time, vout, start, middle)) * 1e3,
+        "window_drift_mv": abs(measure.window_drift(time, vout, start, stop)) * 1e3,
         "ripple_mv": measure.peak_to_peak(time, vout, start, stop) * 1e3,
     }
     idd = sum(data[f"idd_{block}"] for block in blocks)
@@ -130,9 +151,9 @@ def pump_figures(folder, period, load):
         figures[f"idd_{block}_ua"] = measure.mean(time, data[f"idd_{block}"], start, stop) * 1e6
 
     edges = 2 * round((stop - start) / period)
-    switches = [("out1", "core_top1", "core_out"), ("out2", "core_top2", "core_out"),
-                ("charge1", "core_supply", "core_top1"), ("charge2", "core_supply", "core_top2")]
-    backward = sum(measure.reverse_charge(time, data[name], data[source], data[destination], start, stop)
+    switches = [("out1", "top1", "v(vout)"), ("out2", "top2", "v(vout)"),
+                ("charge1", "supply_v", "top1"), ("charge2", "supply_v", "top2")]
+    backward = sum(measure.backward_charge(time, data[name], data[source], data[destination], start, stop)
                    for name, source, destination in switches)
     figures["backward_pc_edge"] = backward / edges * 1e12
 
@@ -153,6 +174,7 @@ def pump_figures(folder, period, load):
         raise MeasureError("phase 1 never rose in the window")
     figures["top_plate_v"] = float(np.mean(samples))
     figures["top_plate_short_mv"] = (supply - figures["top_plate_v"]) * 1e3
+    figures.update(logic_figures(folder, supply_voltage()))
     return figures
 
 
@@ -197,6 +219,7 @@ def load_step(folder):
         "vout_light_v": light,
         "vout_heavy_v": heavy,
         "vout_final_v": final,
+        **logic_figures(folder, supply),
     }
 
 
@@ -210,6 +233,7 @@ def range_change(folder):
         "deviation_mv": abs(measure.extreme_deviation(time, vout, 2e-6, time[-1], before)) * 1e3,
         "vout_high_v": before,
         "vout_low_v": low,
+        **logic_figures(folder, supply_voltage(), prefix="xdut.xsplit"),
     }
 
 

@@ -7,8 +7,11 @@ vsupply vdd_s 0 {vdd}
 rsupply vdd_s vdd 0.1
 
 * clock: 20 MHz, 2.5 MHz from 2 us to 26 us, through 50 ohm
-vfast fast 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-vslow slow 0 pulse(0 {vdd} 10n 1n 1n 199n 400n)
+* the edges are written point by point, so the solver steps through every clock edge
+vfast fast 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {vdd} 25n {vdd}
++ 25.1n {0.9*vdd} 25.2n {0.8*vdd} 25.3n {0.7*vdd} 25.4n {0.6*vdd} 25.5n {0.5*vdd} 25.6n {0.4*vdd} 25.7n {0.3*vdd} 25.8n {0.2*vdd} 25.9n {0.1*vdd} 26n 0 50n 0) td=10n r=0
+vslow slow 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd} 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1.0n {vdd} 200n {vdd}
++ 200.1n {0.9*vdd} 200.2n {0.8*vdd} 200.3n {0.7*vdd} 200.4n {0.6*vdd} 200.5n {0.5*vdd} 200.6n {0.4*vdd} 200.7n {0.3*vdd} 200.8n {0.2*vdd} 200.9n {0.1*vdd} 201n 0 400n 0) td=10n r=0
 bclk clk_s 0 v = (time > 2u && time < 26u) ? v(slow) : v(fast)
 rclk clk_s clk 50
 
@@ -43,9 +46,11 @@ iload vout 0 25u
 .tran 2n 30u
 .control
 save v(vout)
++ v(xdut.xsplit.xlogic.clk_in) v(en) v(xdut.xsplit.bias_ok) v(xdut.xsplit.xlogic.run_sync_0) v(xdut.xsplit.xlogic.run_sync_1) v(xdut.xsplit.ov) v(xdut.xsplit.xlogic.ov_sync_0) v(xdut.xsplit.xlogic.ov_sync_1) v(range) v(xdut.xsplit.xlogic.range_sync_0) v(xdut.xsplit.range_hi) v(xdut.xsplit.xlogic.gate_en) v(xdut.xsplit.xlogic.gate_latch)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata range.txt v(vout)
+wrdata logic.txt v(xdut.xsplit.xlogic.clk_in) v(en) v(xdut.xsplit.bias_ok) v(xdut.xsplit.xlogic.run_sync_0) v(xdut.xsplit.xlogic.run_sync_1) v(xdut.xsplit.ov) v(xdut.xsplit.xlogic.ov_sync_0) v(xdut.xsplit.xlogic.ov_sync_1) v(range) v(xdut.xsplit.xlogic.range_sync_0) v(xdut.xsplit.range_hi) v(xdut.xsplit.xlogic.gate_en) v(xdut.xsplit.xlogic.gate_latch)
 .endc
 .end

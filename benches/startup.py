@@ -2,9 +2,8 @@
 """startup: enable into a 15 kohm load (200 uA at 3.00 V) from the disabled state,
 or (with 'reenable') disable a pump that regulates and enable it again.
 
-Junction and stress figures cover every MOSFET of the switch stage and the
-divider, the blocks whose nodes can leave the 1.8 V rails. The other blocks
-sit between vdd and vss and are not checked here.
+Junction and stress figures cover every MOSFET of every block, the kit cells
+of the control logic included.
 """
 
 import os
@@ -19,7 +18,6 @@ STOP = 24e-6
 WINDOW = 2e-6
 BAND = 0.030
 BENCH_NODES = ["vdd", "0", "vout", "vref", "clk", "en", "range", "trim0", "trim1", "trim2", "trim3"]
-SCOPE = {"xdut.xsplit.xcore", "xdut.xsplit.xdivider"}
 
 
 def voltage(node):
@@ -45,9 +43,7 @@ def deck(header, cells, devices, reenable, vdd):
         f".tran 1n {STOP:.4g}",
         ".control",
         "save v(vout) " + " ".join(voltage(node) for node in netlist.nodes_of(devices)),
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *whole.logic_lines(),
         "wrdata vout.txt v(vout)",
     ]
     for index, (anode, cathode) in enumerate(pairs):
@@ -82,13 +78,11 @@ def main(argv):
         return 2
     try:
         header, cells, folder, supply = whole.environment()
-        with open(cells) as handle:
-            text = handle.read()
-        with open(os.path.join(whole.ROOT, "blocks", "patina_pump.spice")) as handle:
-            text += "\n" + handle.read()
-        devices = netlist.flatten(netlist.read_subcircuits(text), "patina_pump", "xdut", BENCH_NODES, SCOPE)
+        text = netlist.read_with_includes(cells)
+        text += "\n" + netlist.read_with_includes(os.path.join(whole.ROOT, "blocks", "patina_pump.spice"))
+        devices = netlist.flatten(netlist.read_subcircuits(text), "patina_pump", "xdut", BENCH_NODES)
         if not devices:
-            raise whole.SimulationError("no devices found in the switch stage and divider")
+            raise whole.SimulationError("no devices found in the pump")
         text, pairs = deck(header, cells, devices, reenable, supply)
         output = whole.run_deck(folder, "startup", text)
 
@@ -103,6 +97,7 @@ def main(argv):
         final = measure.mean(time, vout, STOP - WINDOW, STOP)
         settle = measure.settle_time(time, vout, ENABLE, final, BAND)
         overshoot = measure.overshoot(time, vout, ENABLE, STOP, final)
+        upsets = whole.logic_upsets(folder, supply)
     except (whole.SimulationError, measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -117,6 +112,7 @@ def main(argv):
         "junction_fwd_v": forward[worst_junction],
         "stress_ratio": stress[worst_device] / ratings[worst_device][2],
         "devices_checked": len(devices),
+        "logic_upsets": upsets,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -28,10 +28,8 @@ def deck(header, netlist, mode, code, vdd):
         f".tran {mode['step']:.3g} {mode['stop']:.3g}",
         ".control",
         "save v(vout) i(vsupply) v(vdd)",
-        "run",
+        *whole.logic_lines(),
         f"print {whole.MISMATCH_MARKER}",
-        "set wr_singlescale",
-        "set wr_vecnames",
         "let idd = -i(vsupply)",
         "wrdata wave.txt v(vout) idd v(vdd)",
         ".endc",
@@ -40,8 +38,9 @@ def deck(header, netlist, mode, code, vdd):
     ])
 
 
-def run(folder, name, text, mode):
+def run(folder, name, text, mode, vdd):
     output = whole.run_deck(folder, name, text)
+    upsets = whole.logic_upsets(folder, vdd)
     marker = whole.printed_value(output, whole.MISMATCH_MARKER)
     data = measure.read_wrdata(os.path.join(folder, "wave.txt"), ["v(vout)", "idd", "v(vdd)"])
     os.replace(os.path.join(folder, "wave.txt"), os.path.join(folder, f"{name}.txt"))
@@ -52,6 +51,8 @@ def run(folder, name, text, mode):
     load = mode["current"] + 0 * time
     return marker, {
         "vout": measure.mean(time, data["v(vout)"], start, stop),
+        "drift": abs(measure.window_drift(time, data["v(vout)"], start, stop)),
+        "upsets": upsets,
         "ripple": measure.peak_to_peak(time, data["v(vout)"], start, stop),
         "efficiency": measure.efficiency(time, data["v(vout)"], load, data["v(vdd)"], data["idd"], start, stop),
         "idd": measure.mean(time, data["idd"], start, stop),
@@ -64,13 +65,13 @@ def main():
         trim_header = whole.header_at(header, temp=27, vdd=1.8)
         markers = []
 
-        marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, HIGH, trim.DEFAULT_CODE, 1.8), HIGH)
+        marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, HIGH, trim.DEFAULT_CODE, 1.8), HIGH, 1.8)
         markers.append(marker)
         code = trim.pick_code(untrimmed["vout"])
 
-        marker, high = run(folder, "high", deck(header, netlist, HIGH, code, supply), HIGH)
+        marker, high = run(folder, "high", deck(header, netlist, HIGH, code, supply), HIGH, supply)
         markers.append(marker)
-        marker, low = run(folder, "low", deck(header, netlist, LOW, code, supply), LOW)
+        marker, low = run(folder, "low", deck(header, netlist, LOW, code, supply), LOW, supply)
         markers.append(marker)
     except (whole.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -88,6 +89,8 @@ def main():
         "efficiency_pct": high["efficiency"] * 100,
         "idd_low_ua": low["idd"] * 1e6,
         "mismatch_marker_mv": markers[0] * 1e3,
+        "window_drift_mv": max(run["drift"] for run in (untrimmed, high, low)) * 1e3,
+        "logic_upsets": sum(run["upsets"] for run in (untrimmed, high, low)),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -28,6 +28,18 @@ def bias_nodeset(vdd):
     return f".nodeset v(xdut.xsplit.xbias.pgate)={vdd - 1.05:.3f} v(xdut.xsplit.xbias.ngate)=0.59"
 
 
+def logic_lines():
+    """Control lines that save the synchronizers and the clock gate and write them to logic.txt."""
+    import post
+    nodes = " ".join(column.replace("xdut", "xdut.xsplit", 1) for column in post.LOGIC_COLUMNS)
+    return [f"save {nodes}", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata logic.txt {nodes}"]
+
+
+def logic_upsets(folder, vdd):
+    import post
+    return post.logic_figures(folder, vdd, prefix="xdut.xsplit")["logic_upsets"]
+
+
 # a mismatch draw that every run of one sample must share
 MISMATCH_MARKER = "@m.xdut.xsplit.xota.xamp.xinput_p.msky130_fd_pr__nfet_01v8[delvto]"
 
@@ -49,6 +61,16 @@ def header_at(text, temp=None, vdd=None):
     return text
 
 
+def clock_source(frequency):
+    """Clock pin source with 1 ns edges written point by point, so the solver steps through each edge."""
+    period = 1e9 / frequency
+    half = period / 2
+    rise = " ".join(f"{step / 10:g}n {{{step / 10:g}*vdd}}" for step in range(1, 10))
+    fall = " ".join(f"{half + step / 10:g}n {{{1 - step / 10:g}*vdd}}" for step in range(1, 10))
+    return (f"vclk clk_s 0 pwl(0 0 {rise} 1n {{vdd}} {half:g}n {{vdd}}\n"
+            f"+ {fall} {half + 1:g}n 0 {period:g}n 0) td=10n r=0")
+
+
 def code_pins(code):
     if not 0 <= code <= 15:
         raise ValueError(f"trim code {code}")
@@ -57,8 +79,6 @@ def code_pins(code):
 
 def harness(frequency, range_high, code, load, enable=None):
     """Testbench lines around one patina_pump instance."""
-    period = 1 / frequency
-    half = period / 2 - 1e-9
     trims = code_pins(code)
     enable_source = enable or "{vdd}"
     lines = [
@@ -66,7 +86,7 @@ def harness(frequency, range_high, code, load, enable=None):
         "xdut vdd 0 vout vref clk en range trim0 trim1 trim2 trim3 patina_pump",
         "vsupply vdd_s 0 {vdd}",
         "rsupply vdd_s vdd 0.1",
-        f"vclk clk_s 0 pulse(0 {{vdd}} 10n 1n 1n {half:.4g} {period:.4g})",
+        clock_source(frequency),
         "rclk clk_s clk 50",
         "vref vref_s 0 1.2",
         "rref vref_s vref 10k",

@@ -3,7 +3,8 @@
 
 Instance pins follow the port order of each cell's own .subckt line in the
 kit's SPICE library, and the used cell definitions are appended, so the file
-simulates on its own with the kit's device models.
+simulates on its own with the kit's device models. Nets keep their RTL names
+(run_sync_1, gate_latch), so testbenches can probe them.
 """
 
 import argparse
@@ -12,6 +13,9 @@ import re
 import sys
 
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+
+# drain and source length of a cell transistor, for its junction areas
+DIFFUSION_UM = 0.29
 
 
 class NetlistError(Exception):
@@ -50,7 +54,7 @@ def read_cell_library(text):
 
 
 def net_names(module):
-    """Name every bit: a port name where the bit is a port, else a net name."""
+    """Name every bit: a port name where the bit is a port, else its RTL net name."""
     names = {}
     for port, info in module["ports"].items():
         bits = info["bits"]
@@ -60,14 +64,34 @@ def net_names(module):
                 if bit in names:
                     raise NetlistError(f"ports {names[bit]} and {label} share one net")
                 names[bit] = label
+    taken = set(names.values())
     for netname, info in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
         bits = info["bits"]
         for position, bit in enumerate(bits):
             if isinstance(bit, int) and bit not in names:
                 clean = re.sub(r"[^A-Za-z0-9_]", "_", netname.lstrip("\\$"))
                 label = clean if len(bits) == 1 else f"{clean}_{position}"
-                names[bit] = f"n{bit}_{label}"
+                # hidden or clashing names keep the bit number
+                if info.get("hide_name", 0) or label in taken or not label[0].isalpha():
+                    label = f"n{bit}_{label}"
+                names[bit] = label
+                taken.add(label)
     return names
+
+
+def with_junctions(definition):
+    """Give every transistor of a kit cell drain and source areas and perimeters, in um as the kit takes them."""
+    lines = []
+    for line in definition.splitlines():
+        words = line.split()
+        width = re.search(r"\bw=([0-9.e+-]+)(u?)", line)
+        if words and words[0][0] in "Xx" and "fet" in line and width and " ad=" not in line:
+            microns = float(width.group(1)) * (1e-6 if width.group(2) else 1e6)
+            area = microns * DIFFUSION_UM
+            perimeter = 2 * (microns + DIFFUSION_UM)
+            line += f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def bit_node(bit, names):
@@ -119,7 +143,7 @@ def write_spice(design, top, library):
     out.append(f".ends {top}")
     out.append("")
     for kind in sorted(used):
-        out.append(library[kind][1])
+        out.append(with_junctions(library[kind][1]))
         out.append("")
     return "\n".join(out)
 

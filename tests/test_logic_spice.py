@@ -43,9 +43,38 @@ def test_kit_port_order_and_supplies():
     text = logic_spice.write_spice(design(nand_then_inv()), "top", library)
     lines = text.splitlines()
     assert lines[0] == ".subckt top a b y vdd vss"
-    assert "a b vss vss vdd vdd n5_mid sky130_fd_sc_hd__nand2_1" in lines[1]
-    assert "n5_mid vss vss vdd vdd y sky130_fd_sc_hd__inv_1" in lines[2]
+    assert "a b vss vss vdd vdd mid sky130_fd_sc_hd__nand2_1" in lines[1]
+    assert "mid vss vss vdd vdd y sky130_fd_sc_hd__inv_1" in lines[2]
     assert text.count(".subckt sky130_fd_sc_hd__inv_1") == 1
+
+
+def test_hidden_and_clashing_names_keep_their_bit():
+    cells = {
+        "g1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": [2], "B": [3], "Y": [5]}},
+        "g2": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": [5], "B": [6], "Y": [7]}},
+        "g3": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [7], "Y": [4]}},
+    }
+    netlist = design(cells)
+    netlist["modules"]["top"]["netnames"] = {
+        "mid": {"hide_name": 0, "bits": [5]},
+        "a": {"hide_name": 0, "bits": [6]},
+        "$auto$7": {"hide_name": 1, "bits": [7]},
+    }
+    text = logic_spice.write_spice(netlist, "top", logic_spice.read_cell_library(LIBRARY))
+    assert " mid " in text
+    assert "n6_a " in text
+    assert "n7_auto_7 " in text
+
+
+def test_cell_transistors_get_junction_areas():
+    library = logic_spice.read_cell_library(LIBRARY)
+    text = logic_spice.write_spice(design(nand_then_inv()), "top", library)
+    inverter = text[text.index(".subckt sky130_fd_sc_hd__inv_1"):]
+    nfet = next(line for line in inverter.splitlines() if "nfet" in line)
+    pfet = next(line for line in inverter.splitlines() if "pfet" in line)
+    # 0.65 um and 1 um wide devices, 0.29 um of diffusion each side
+    assert "ad=0.1885 as=0.1885 pd=1.88 ps=1.88" in nfet
+    assert "ad=0.29 as=0.29 pd=2.58 ps=2.58" in pfet
 
 
 def test_constant_inputs_tie_to_rails():

@@ -128,23 +128,6 @@ def test_trim_figures_bad_input():
         measure.trim_figures([3.0 - code * 0.01 for code in range(16)])
 
 
-def test_worst_forward_picks_largest_in_either_order():
-    voltages = {"a": np.array([0.0, 0.2]), "b": np.array([0.0, 0.0]), "c": np.array([0.5, -0.1])}
-    assert measure.worst_forward([("a", "b"), ("c", "b")], voltages)[0] == pytest.approx(0.5)
-    assert measure.worst_forward([("c", "b"), ("a", "b")], voltages)[0] == pytest.approx(0.5)
-    with pytest.raises(MeasureError):
-        measure.worst_forward([("a", "missing")], voltages)
-
-
-def test_worst_stress_in_either_order():
-    voltages = {"d": np.array([3.0, 3.3]), "g": np.array([0.0, 1.8]), "s": np.array([0.0, 0.0])}
-    devices = [("m1", ["d", "g", "s", "0"], 5.5), ("m2", ["g", "s", "s", "0"], 1.95)]
-    assert measure.worst_stress(devices, voltages) == (pytest.approx(1.8 / 1.95), "m2")
-    assert measure.worst_stress(devices[::-1], voltages) == (pytest.approx(1.8 / 1.95), "m2")
-    with pytest.raises(MeasureError):
-        measure.worst_stress([("m3", ["x", "s"], 1.95)], voltages)
-
-
 def test_read_wrdata(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(out)\n 0 1\n 1e-9 2\n 2e-9 3\n")
@@ -170,15 +153,87 @@ def test_read_wrdata_missing(tmp_path):
         measure.read_wrdata(path, ["v(out)"])
 
 
-def test_reverse_charge_counts_only_backward_flow():
-    time = np.linspace(0, 1e-6, 1001)
-    current = np.full_like(time, 1e-3)
-    source = np.where(time < 0.25e-6, 3.0, 3.1)
-    destination = np.full_like(time, 3.05)
-    # destination above source for the first quarter only
-    assert measure.reverse_charge(time, current, source, destination, 0, 1e-6) == pytest.approx(0.25e-9, rel=1e-2)
-    assert measure.reverse_charge(time, current, destination, source, 0, 1e-6) == pytest.approx(0.75e-9, rel=1e-2)
-    assert measure.reverse_charge(time, -current, source, destination, 0, 1e-6) == pytest.approx(0.25e-9, rel=1e-2)
+def test_backward_charge_nets_each_reversed_stretch():
+    time = np.linspace(0, 1e-6, 10001)
+    source = np.full_like(time, 3.0)
+    # destination above source from 0.2 to 0.4 us
+    destination = np.where((time > 0.2e-6) & (time < 0.4e-6), 3.1, 2.9)
+    # 1 mA backwards for 0.1 us inside the stretch, and a forward 1 mA outside it
+    current = np.where((time > 0.25e-6) & (time < 0.35e-6), -1e-3, 0.0)
+    current = current + np.where((time > 0.6e-6) & (time < 0.7e-6), 1e-3, 0.0)
+    assert measure.backward_charge(time, current, source, destination, 0, 1e-6) == pytest.approx(0.1e-9, rel=1e-2)
+    # with source and destination swapped the reversed stretch carries forward charge only
+    assert measure.backward_charge(time, current, destination, source, 0, 1e-6) == pytest.approx(0.0, abs=1e-15)
+    # a coupling pulse that goes out and comes back within the stretch nets out
+    coupling = np.where((time > 0.22e-6) & (time < 0.24e-6), -1e-3, 0.0) + np.where(
+        (time > 0.36e-6) & (time < 0.38e-6), 1e-3, 0.0)
+    assert measure.backward_charge(time, coupling, source, destination, 0, 1e-6) == pytest.approx(0.0, abs=1e-14)
+
+
+def test_levels_with_hysteresis():
+    time = np.linspace(0, 4, 9)
+    wave = np.array([0.0, 0.6, 1.0, 1.5, 1.0, 0.8, 0.3, 0.9, 1.7])
+    # 0.54 and 1.26 V thresholds at 1.8 V: one rise at t=1.5, one fall at t=3, one rise at t=4
+    assert measure.levels(time, wave, 1.8) == [(1.5, 1), (3.0, 0), (4.0, 1)]
+    with pytest.raises(MeasureError):
+        measure.levels(time, np.full_like(time, 0.9), 1.8)
+
+
+def flop_trace(q_changes, d_level=1.0, period=50e-9, cycles=10):
+    time = np.arange(0, cycles * period, 0.1e-9)
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    q = np.zeros_like(time)
+    level = 0.0
+    for instant, new in q_changes:
+        q[time >= instant] = new
+    d = np.full_like(time, 1.8 * d_level)
+    return time, clock, np.full_like(time, 1.8), d, q
+
+
+def test_flop_change_on_rising_edge_is_no_upset():
+    period = 50e-9
+    time, clock, reset_b, d, q = flop_trace([(3 * period + 0.3e-9, 1.8)])
+    assert measure.logic_upsets(time, clock, reset_b, [(d, q)], [], 1.8) == 0
+
+
+def test_flop_change_on_falling_edge_is_an_upset():
+    period = 50e-9
+    time, clock, reset_b, d, q = flop_trace([(3.5 * period + 0.3e-9, 1.8)])
+    assert measure.logic_upsets(time, clock, reset_b, [(d, q)], [], 1.8) == 1
+
+
+def test_flop_change_against_its_input_is_an_upset():
+    period = 50e-9
+    # D is low, yet Q rises on a rising edge and falls on the next
+    time, clock, reset_b, d, q = flop_trace([(3 * period + 0.3e-9, 1.8), (4 * period + 0.3e-9, 0.0)], d_level=0.0)
+    assert measure.logic_upsets(time, clock, reset_b, [(d, q)], [], 1.8) == 1
+
+
+def test_flop_cleared_by_reset_is_no_upset():
+    period = 50e-9
+    time, clock, reset_b, d, q = flop_trace([(2 * period + 0.3e-9, 1.8), (5.3 * period, 0.0)])
+    reset_b[time > 5.25 * period] = 0.0
+    assert measure.logic_upsets(time, clock, reset_b, [(d, q)], [], 1.8) == 0
+
+
+def test_latch_changes_only_while_open():
+    period = 50e-9
+    time, clock, reset_b, d, _ = flop_trace([])
+    d = np.where(time > 3.6 * period, 1.8, 0.0)
+    # open while the clock is low: following D at 3.6 periods is fine
+    q = np.where(time > 3.6 * period + 0.2e-9, 1.8, 0.0)
+    assert measure.logic_upsets(time, clock, reset_b, [], [(d, q)], 1.8) == 0
+    # a drop while the clock is high is an upset, and so is the return while D is high
+    q_upset = q.copy()
+    q_upset[(time > 5.1 * period) & (time < 5.6 * period)] = 0.0
+    assert measure.logic_upsets(time, clock, reset_b, [], [(d, q_upset)], 1.8) == 1
+
+
+def test_window_drift_sign():
+    time = np.linspace(0, 2e-6, 2001)
+    rising = 3.0 + 0.004 * time / 2e-6
+    assert measure.window_drift(time, rising, 0, 2e-6) == pytest.approx(0.002, rel=1e-3)
+    assert measure.window_drift(time, rising[::-1], 0, 2e-6) == pytest.approx(-0.002, rel=1e-3)
 
 
 def test_overshoot_after_a_rise_from_zero():

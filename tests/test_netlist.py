@@ -68,3 +68,20 @@ def test_undefined_subcircuit_fails():
         netlist.flatten(subcircuits, "a", "xdut", ["n"])
     with pytest.raises(NetlistError):
         netlist.flatten(subcircuits, "a", "xdut", ["n", "m"])
+
+
+def test_unrated_transistor_fails():
+    text = ".subckt top a b\nx1 a b a 0 sky130_fd_pr__nfet_05v0_nvt w=1 l=1\n.ends\n"
+    with pytest.raises(NetlistError):
+        netlist.flatten(netlist.read_subcircuits(text), "top", "xdut", ["a", "b"])
+
+
+def test_includes_are_read(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inner.spice").write_text(".subckt inner a\nx1 a a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    (tmp_path / "top.spice").write_text('.include "cells/inner.spice"\n.subckt top a\nxi a inner\n.ends\n')
+    devices = netlist.flatten(netlist.read_subcircuits(netlist.read_with_includes(str(tmp_path / "top.spice"))), "top",
+                              "xdut", ["a"])
+    assert devices == [("xdut.xi.x1", "sky130_fd_pr__nfet_01v8", ["a", "a", "0", "0"])]
+    with pytest.raises(NetlistError):
+        netlist.read_with_includes(str(tmp_path / "missing.spice"))

@@ -45,13 +45,13 @@ def test_divider_dc_missing_code_fails(folder):
 def test_ov_trip_rising_and_falling(folder):
     time = np.linspace(0, 40e-6, 4001)
     vout = np.where(time < 20e-6, 3.05 + 0.01 * time / 1e-6, 3.45 - 0.01 * time / 1e-6)
-    ov = np.where((time >= 10e-6) & (time < 28e-6), 1.8, 0.0)
+    ov = np.where((time >= 10e-6) & (time < 32e-6), 1.8, 0.0)
     write_wave(folder / "trip.txt", {"time": time, "v(vout)": vout, "v(ov)": ov})
     figures = post.ov_trip(str(folder))
-    # ov rises at 3.15 V going up and falls at 3.17 V going down
+    # ov rises at 3.15 V going up and falls at 3.13 V going down
     assert figures["trip_v"] == pytest.approx(3.15, abs=0.001)
-    assert figures["release_v"] == pytest.approx(3.17, abs=0.001)
-    assert figures["hysteresis_mv"] == pytest.approx(-20, abs=1)
+    assert figures["release_v"] == pytest.approx(3.13, abs=0.001)
+    assert figures["hysteresis_mv"] == pytest.approx(20, abs=1)
 
 
 def test_ov_trip_never_trips_fails(folder):
@@ -84,12 +84,15 @@ def test_ota_ac_two_ranges(folder):
 def test_bias_start_settles(folder):
     time = np.linspace(0, 6e-6, 6001)
     current = np.where(time < 1e-6, 0.0, 1e-6 * (1 - np.exp(-(time - 1e-6) / 0.2e-6)))
+    slower = np.where(time < 1e-6, 0.0, 0.5e-6 * (1 - np.exp(-(time - 1e-6) / 0.3e-6)))
     ok = np.where(time > 1.5e-6, 1.8, 0.0)
-    write_wave(folder / "bias.txt", {"time": time, "ib_ota": current, "ib_ov": 0.5 * current, "ok": ok})
-    figures = post.bias_start(str(folder))
-    assert figures["settle_us"] == pytest.approx(0.2 * math.log(50), rel=0.02)
+    for first, second in ((current, slower), (slower * 2, current / 2)):
+        write_wave(folder / "bias.txt", {"time": time, "ib_ota": first, "ib_ov": second, "ok": ok})
+        figures = post.bias_start(str(folder))
+        assert figures["settle_us"] == pytest.approx(0.3 * math.log(50), rel=0.02)
     assert figures["bias_ok_us"] == pytest.approx(0.5, abs=0.01)
     assert figures["ib_ov_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["ib_ota_ua"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_bias_start_reverse_current_fails(folder):
@@ -107,42 +110,74 @@ def test_disabled_mean(folder):
 
 
 def test_load_step_figures(folder):
-    time = np.linspace(0, 20e-6, 20001)
-    vout = np.full_like(time, 3.0)
-    after_up = (time >= 4e-6) & (time < 12e-6)
-    vout[after_up] -= 0.1 * np.exp(-(time[after_up] - 4e-6) / 1e-6)
-    after_down = time >= 12e-6
-    vout[after_down] += 0.06 * np.exp(-(time[after_down] - 12e-6) / 1e-6)
+    time = np.linspace(post.STEP_UP - 4e-6, post.STEP_DOWN + 8e-6, 20001)
+    time -= time[0]
+    # 3.010 V at light load, 2.990 V at full load
+    vout = np.full_like(time, 3.010)
+    after_up = (time >= post.STEP_UP) & (time < post.STEP_DOWN)
+    vout[after_up] = 2.990 - 0.1 * np.exp(-(time[after_up] - post.STEP_UP) / 1e-6)
+    after_down = time >= post.STEP_DOWN
+    vout[after_down] = 3.010 + 0.06 * np.exp(-(time[after_down] - post.STEP_DOWN) / 1e-6) - 0.02 * np.exp(
+        -(time[after_down] - post.STEP_DOWN) / 0.05e-6)
     ov = np.zeros_like(time)
     write_wave(folder / "step.txt", {"time": time, "v(vout)": vout, "v(xdut.ov)": ov})
+    write_logic(folder, time)
     figures = post.load_step(str(folder))
-    assert figures["deviation_mv"] == pytest.approx(100, abs=0.5)
-    # 0.1 exp(-t/tau) = 0.03 at tau ln(10/3)
+    # deviation from the light-load level: 20 mV of load regulation and the 100 mV dip
+    assert figures["deviation_mv"] == pytest.approx(120, abs=0.5)
+    # settling towards the full-load level: 0.1 exp(-t/tau) = 0.03 at tau ln(10/3)
     assert figures["settle_us"] == pytest.approx(math.log(10 / 3), rel=0.01)
-    assert figures["release_overshoot_mv"] == pytest.approx(60, abs=0.5)
+    # release peak above the full-load level it starts from
+    assert figures["release_overshoot_mv"] == pytest.approx(20 + 60 - 20 * 0.37, abs=8)
+    assert figures["vout_light_v"] == pytest.approx(3.010, abs=1e-4)
+    assert figures["vout_heavy_v"] == pytest.approx(2.990, abs=1e-3)
     assert figures["ov_trips"] == 0
-    ov[time > 12.1e-6] = 1.8
+    assert figures["logic_upsets"] == 0
+    ov[time > post.STEP_DOWN + 0.1e-6] = 1.8
     write_wave(folder / "step.txt", {"time": time, "v(vout)": vout, "v(xdut.ov)": ov})
     assert post.load_step(str(folder))["ov_trips"] == 1
+
+
+def write_logic(folder, time, prefix="xdut", upset_at=None):
+    """A steady logic trace: 20 MHz clock, every synchronizer high, ov low, latch open while the clock is low."""
+    period = 50e-9
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    high = np.full_like(time, 1.8)
+    low = np.zeros_like(time)
+    columns = {"time": time}
+    for column in post.LOGIC_COLUMNS:
+        columns[column.replace("xdut", prefix, 1)] = high.copy()
+    logic = f"v({prefix}.xlogic.{{}})".format
+    columns[logic("clk_in")] = clock
+    for name in ("ov_sync_0", "ov_sync_1"):
+        columns[logic(name)] = low.copy()
+    columns[f"v({prefix}.ov)"] = low.copy()
+    if upset_at is not None:
+        # run_sync_1 drops between edges and comes back on the next rising edge
+        recovery = math.ceil(upset_at / period) * period
+        columns[logic("run_sync_1")][(time > upset_at) & (time < recovery)] = 0.0
+    write_wave(folder / "logic.txt", columns)
 
 
 def pump_wave(period, load, idd, ripple):
     time = np.arange(0, 100 * period, period / 100)
     phase = np.where((time % period) < period / 2, 1.8, 0.0)
+    # settles from 2.95 V over the first half, so a window on the start would read low
+    settle = np.where(time < 50 * period, -0.05 * (1 - time / (50 * period)), 0.0)
     columns = {
         "time": time,
-        "v(vout)": 3.0 + ripple / 2 * np.sign(np.sin(2 * math.pi * time / period)),
+        "v(vout)": 3.0 + settle + ripple / 2 * np.sign(np.sin(2 * math.pi * time / period)),
         "supply_v": np.full_like(time, 1.8),
-        "top1": np.where(phase > 0, 3.1, 1.75),
+        # top plate 1 rises above vout for a tenth of each period, while output switch 1 carries 0.1 mA backwards
+        "top1": np.where((time % period) < period / 10, 2.9, 3.1),
+        "top2": np.full_like(time, 3.1),
         "phase1": phase,
-        "out1": np.full_like(time, 1e-4), "out2": np.full_like(time, 1e-4),
+        "out1": np.where((time % period) < period / 10, -1e-4, np.where(phase > 0, 1e-4, 0.0)),
+        "out2": np.full_like(time, 1e-4),
         "charge1": np.zeros_like(time), "charge2": np.zeros_like(time),
-        # output switch 1 sees vout above its top plate for a tenth of each period
-        "core_top1": np.where((time % period) < period / 10, 2.9, 3.1),
-        "core_top2": np.full_like(time, 3.1),
-        "core_out": np.full_like(time, 3.0),
-        "core_supply": np.full_like(time, 1.8),
     }
+    columns["top1"] = np.where(phase > 0, columns["top1"], 1.75)
+    columns["top1"][(time % period) < period / 10] = 2.9
     for block in ["logic", "clock", "core", "bias", "ota", "divider", "ov"]:
         columns[f"idd_{block}"] = np.full_like(time, idd / 7)
     return columns
@@ -150,15 +185,38 @@ def pump_wave(period, load, idd, ripple):
 
 def test_pump_figures(folder):
     period = 50e-9
-    write_wave(folder / "pump.txt", pump_wave(period, 200e-6, 560e-6, 0.004))
+    columns = pump_wave(period, 200e-6, 560e-6, 0.004)
+    write_wave(folder / "pump.txt", columns)
+    write_logic(folder, columns["time"])
     figures = post.pump_figures(str(folder), period, 200e-6)
     assert figures["vout_mean_v"] == pytest.approx(3.0, abs=1e-4)
+    assert figures["window_drift_mv"] == pytest.approx(0, abs=0.01)
     assert figures["ripple_mv"] == pytest.approx(4.0, abs=0.01)
     assert figures["efficiency_pct"] == pytest.approx(100 * 0.6e-3 / (1.8 * 560e-6), rel=1e-3)
     assert figures["idd_core_ua"] == pytest.approx(80, rel=1e-3)
-    # 0.1 mA for a tenth of each period, over two edges a period
+    # 0.1 mA backwards for a tenth of each period, over two edges a period
     assert figures["backward_pc_edge"] == pytest.approx(1e-4 * period / 10 / 2 * 1e12, rel=0.05)
-    assert figures["top_plate_v"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["logic_upsets"] == 0
+
+
+def test_pump_figures_window_drift(folder):
+    period = 50e-9
+    columns = pump_wave(period, 200e-6, 560e-6, 0.004)
+    # a 10 mV rise across the last 40 periods: the halves differ by 5 mV
+    columns["v(vout)"] = columns["v(vout)"] + np.where(columns["time"] > 60 * period,
+                                                       0.01 * (columns["time"] - 60 * period) / (40 * period), 0.0)
+    write_wave(folder / "pump.txt", columns)
+    write_logic(folder, columns["time"])
+    assert post.pump_figures(str(folder), period, 200e-6)["window_drift_mv"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_pump_figures_count_a_logic_upset(folder):
+    period = 50e-9
+    columns = pump_wave(period, 200e-6, 560e-6, 0.004)
+    write_wave(folder / "pump.txt", columns)
+    # a drop between edges and the recovery at the next one: one upset, since D stays high
+    write_logic(folder, columns["time"], upset_at=30.2 * period)
+    assert post.pump_figures(str(folder), period, 200e-6)["logic_upsets"] == 1
 
 
 def test_pump_figures_missing_column(folder):
@@ -178,8 +236,11 @@ def test_main_rejects_unknown_bench_and_missing_files(folder, monkeypatch):
 
 def test_range_change_deviation(folder):
     time = np.linspace(0, 30e-6, 30001)
-    vout = 3.0 - 0.04 * np.exp(-((time - 5e-6) / 1e-6) ** 2) + 0.02 * np.exp(-((time - 25e-6) / 1e-6) ** 2)
+    vout = 3.0 - 0.04 * np.exp(-((time - 5e-6) / 1e-6) ** 2) + 0.02 * np.exp(-((time - 28e-6) / 0.5e-6) ** 2)
+    vout = vout - np.where((time > 10e-6) & (time < 24e-6), 0.01, 0.0)
     write_wave(folder / "range.txt", {"time": time, "v(vout)": vout})
+    write_logic(folder, time, prefix="xdut.xsplit")
     figures = post.range_change(str(folder))
+    assert figures["vout_low_v"] == pytest.approx(2.99, abs=1e-4)
     assert figures["deviation_mv"] == pytest.approx(40, abs=0.1)
     assert figures["vout_high_v"] == pytest.approx(3.0, abs=1e-4)

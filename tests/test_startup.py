@@ -37,8 +37,9 @@ def test_reenable_deck_starts_in_regulation():
     assert "vctrl)=0.559" in text
 
 
-def test_startup_figures_catch_an_overshoot(tmp_path, monkeypatch):
+def run_startup(tmp_path, monkeypatch, output):
     import numpy as np
+    from test_post import write_logic
 
     time = np.linspace(0, startup.STOP, 24001)
     vout = np.where(time < startup.ENABLE, 0.0,
@@ -48,18 +49,47 @@ def test_startup_figures_catch_an_overshoot(tmp_path, monkeypatch):
         handle.write(" time v(vout)\n")
         for a, b in zip(time, vout):
             handle.write(f" {a:.12e} {b:.12e}\n")
-    output = "junction 0 0.1\nstress 0 1.0\nstress 1 1.0\n"
+    write_logic(tmp_path, time, prefix="xdut.xsplit")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(startup.whole, "environment", lambda: ("* header", str(tmp_path / "cells.spice"), str(tmp_path), 1.8))
     monkeypatch.setattr(startup.whole, "run_deck", lambda folder, name, text: output)
     monkeypatch.setattr(startup.netlist, "read_subcircuits", lambda text: {})
     monkeypatch.setattr(startup.netlist, "flatten", lambda *args: DEVICES)
-    monkeypatch.setattr(startup.netlist, "junctions", lambda devices: [("a", "b")])
+    monkeypatch.setattr(startup.netlist, "junctions", lambda devices: [("a", "b"), ("c", "d")])
     (tmp_path / "cells.spice").write_text("")
     printed = []
     monkeypatch.setattr("builtins.print", lambda *args, **kwargs: printed.append(" ".join(map(str, args))))
     assert startup.main([]) == 0
+    return printed
+
+
+def test_startup_figures_catch_an_overshoot(tmp_path, monkeypatch):
+    import numpy as np
+
+    printed = run_startup(tmp_path, monkeypatch, "junction 0 0.1\njunction 1 0.05\nstress 0 1.0\nstress 1 1.0\n")
     figures = dict(line.split(" = ") for line in printed if " = " in line)
     assert float(figures["overshoot_mv"]) == pytest.approx(80, abs=0.5)
     # the bump leaves the 30 mV band where exp(-x^2) = 3/8, about 1 us after its peak
     assert float(figures["settle_us"]) == pytest.approx(10 + (-np.log(3 / 8)) ** 0.5 - 1, abs=0.05)
     assert float(figures["stress_ratio"]) == pytest.approx(1.0 / 1.95, rel=1e-3)
+    assert float(figures["logic_upsets"]) == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.4), (0.4, 0.2)])
+def test_startup_picks_the_worst_junction_in_either_order(tmp_path, monkeypatch, first, second):
+    printed = run_startup(tmp_path, monkeypatch, f"junction 0 {first}\njunction 1 {second}\nstress 0 1.0\nstress 1 1.0\n")
+    figures = dict(line.split(" = ") for line in printed if " = " in line)
+    assert float(figures["junction_fwd_v"]) == pytest.approx(0.4)
+    worst = "c to d" if second > first else "a to b"
+    assert f"worst junction: {worst}" in printed
+
+
+@pytest.mark.parametrize("thin, thick", [(1.9, 3.0), (1.5, 5.4)])
+def test_startup_weighs_stress_by_rating_in_either_order(tmp_path, monkeypatch, thin, thick):
+    # device 0 is a 5.5 V switch, device 1 a 1.95 V device
+    printed = run_startup(tmp_path, monkeypatch, f"junction 0 0.1\njunction 1 0.1\nstress 0 {thick}\nstress 1 {thin}\n")
+    figures = dict(line.split(" = ") for line in printed if " = " in line)
+    expected = max(thick / 5.5, thin / 1.95)
+    assert float(figures["stress_ratio"]) == pytest.approx(expected, rel=1e-3)
+    worst = DEVICES[0][0] if thick / 5.5 > thin / 1.95 else DEVICES[1][0]
+    assert f"worst stress: {worst}" in printed
