@@ -25,6 +25,13 @@ build/logic/pump_ctrl.json: rtl/pump_ctrl.sv Makefile
 build/logic/pump_ctrl.spice: build/logic/pump_ctrl.json flow/logic_spice.py
 	$(PYTHON) flow/logic_spice.py $< $(CELL_SPICE) --top pump_ctrl -o $@
 
+LAYOUT_GDS := build/gds/pump_core.gds
+LAYOUT_PLOT := doc/pump_core_layout.png
+
+.PHONY: gds
+gds:
+	$(PYTHON) layout/pump_core.py -o $(LAYOUT_GDS) --plot $(LAYOUT_PLOT)
+
 tables:
 	$(PYTHON) model/sizing_tables.py -o build/tables
 
