@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
@@ -12,20 +11,21 @@ LAYERS = {
     "met3": (70, 20), "hvi": (75, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "hvntm": (125, 20),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
+# ohm a square, and ohm a cut from Magic's sky130A extraction tables
 SHEET = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047}
 CUT_OHMS = {"ndc": 185.0, "pdc": 585.0, "mcon": 9.3, "via": 4.5, "via2": 3.41}
+BUDGET = 50.0
 
-# thin and thick gate pitch, both with 0.29 contacted source and drain
 SD = 0.29
 TRACK_PITCH = 0.6
-BAND_TRACKS = 20
+BAND_TRACKS = 14
 
 shapes = []
 labels = []
 pins = {"band": [], "high": []}
+paths = {}
 flip = False
 SWAP = {}
 
@@ -47,7 +47,7 @@ def box(layer, x0, y0, x1, y1):
 
 
 def cuts(layer, x0, y0, x1, y1, size, space):
-    """centred array of square cuts inside the box, returns the count"""
+    """centred array of cuts inside the box, returns the count and the y extent"""
     pitch = size + space
     nx = max(1, int((x1 - x0 + space + 1e-6) // pitch))
     ny = max(1, int((y1 - y0 + space + 1e-6) // pitch))
@@ -67,10 +67,26 @@ def label(name, layer, x, y):
     labels.append((name, layer, snap(-x if flip else x), snap(y)))
 
 
+def wire(path, layer, length, width):
+    if not flip:
+        paths.setdefault(path, []).append((f"{layer} {length:.1f}/{width:.2f}", SHEET[layer] * length / width))
+
+
+def cut(path, kind, count):
+    if not flip:
+        paths.setdefault(path, []).append((f"{count} {kind}", CUT_OHMS[kind] / count))
+
+
+def rail(path, length, widths):
+    """met1 and met2 in parallel"""
+    siemens = sum(width / (SHEET[layer] * length) for layer, width in widths)
+    paths.setdefault(path, []).append((f"met1+met2 {length:.1f}", 1 / siemens))
+
+
 # devices
 
 def strip(x0, y0, w, l, lengths):
-    """diffusion with a gate between every pair of lengths, returns node centres and gate spans"""
+    """diffusion with a gate between neighbouring lengths, returns node centres and gate spans"""
     centres, gates = [], []
     x = x0
     for i, length in enumerate(lengths):
@@ -85,7 +101,6 @@ def strip(x0, y0, w, l, lengths):
 
 
 def contact(xc, y0, y1, down=None, up=None):
-    """licon, li and mcon over one source or drain, with a met1 stub that may run on"""
     count, (c0, c1) = cuts("licon", xc - 0.085, y0 + 0.04, xc + 0.085, y1 - 0.04, 0.17, 0.17)
     l0, l1 = min(y0, c0 - 0.08), max(y1, c1 + 0.08)
     box("li", xc - 0.085, l0, xc + 0.085, l1)
@@ -97,7 +112,7 @@ def contact(xc, y0, y1, down=None, up=None):
 
 
 def stack(xc, y0, y1):
-    """via and via2 columns within y0..y1 from a met1 stub up to met3, returns the cut counts"""
+    """via and via2 columns within y0..y1, from a met1 stub to the met3 above"""
     vias, (a0, a1) = cuts("via", xc - 0.075, y0, xc + 0.075, y1, 0.15, 0.17)
     box("met1", xc - 0.13, a0 - 0.085, xc + 0.13, a1 + 0.085)
     vias2, (b0, b1) = cuts("via2", xc - 0.1, y0, xc + 0.1, y1, 0.2, 0.2)
@@ -105,48 +120,52 @@ def stack(xc, y0, y1):
     return vias, vias2
 
 
-def poly_pad(xc, yc):
-    """contacted poly head 0.33 tall, with li, mcon and a met1 landing"""
+def node(xc, y0, y1, kind, counts, vias=None):
+    """a source or drain on a switch or plate path, counting its cuts"""
+    licons, mcons = contact(xc, y0, y1)
+    counts[kind] = counts.get(kind, 0) + licons
+    counts["mcon"] = counts.get("mcon", 0) + mcons
+    if vias:
+        v1, v2 = stack(xc, *vias)
+        counts["via"] = counts.get("via", 0) + v1
+        counts["via2"] = counts.get("via2", 0) + v2
+
+
+def head(xc, yc, npc=True):
     box("poly", xc - 0.135, yc - 0.165, xc + 0.135, yc + 0.165)
     box("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-    if not BAND_ROW[0] < yc < BAND_ROW[1]:
+    if npc:
         box("npc", xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
     box("li", xc - 0.185, yc - 0.085, xc + 0.185, yc + 0.085)
     box("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
     box("met1", xc - 0.13, yc - 0.16, xc + 0.13, yc + 0.16)
 
 
-def gate_bar(gates, edge, side, pad=None, offset=0.16):
-    """poly bar joining gates beyond the diffusion edge on one side, with a head at x pad"""
-    near, far = (edge + side * offset, edge + side * (offset + 0.33))
-    x0, x1 = gates[0][0], gates[-1][1]
-    if pad is not None:
-        x0, x1 = min(x0, pad - 0.135), max(x1, pad + 0.135)
-        poly_pad(pad, (near + far) / 2)
-    box("poly", x0, near, x1, far)
+def gate_bar(gates, edge, side, pad, offset=0.16, npc=True):
+    """poly bar joining gates beyond one diffusion edge, contacted at x pad"""
+    near, far = edge + side * offset, edge + side * (offset + 0.33)
+    head(pad, (near + far) / 2, npc)
+    box("poly", min(gates[0][0], pad - 0.135), near, max(gates[-1][1], pad + 0.135), far)
     for g0, g1 in gates:
         box("poly", g0, edge, g1, far)
     return (near + far) / 2
 
 
-def endcaps(gates, y0, y1, top=True, bottom=True):
+def endcaps(gates, edge, side):
     for g0, g1 in gates:
-        box("poly", g0, y1 if top else y0, g1, y1 + 0.13 if top else y0 - 0.13)
-        if top and bottom:
-            box("poly", g0, y0 - 0.13, g1, y0)
+        box("poly", g0, edge, g1, edge + side * 0.13)
 
 
 def tap_ring(x0, y0, x1, y1, kind, metal_sides="lrtb", width=0.41):
-    """contacted tap ring whose outer edge is the box, li all round, met1 on the named sides"""
+    """tap ring inside the box, li all round and met1 on the named sides"""
     sides = {
         "l": (x0, y0, x0 + width, y1), "r": (x1 - width, y0, x1, y1),
         "b": (x0, y0, x1, y0 + width), "t": (x0, y1 - width, x1, y1),
     }
-    implant = "psdm" if kind == "p" else "nsdm"
     for key, (a, b, c, d) in sides.items():
         box("tap", a, b, c, d)
         box("li", a, b, c, d)
-        box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        box("psdm" if kind == "p" else "nsdm", a - 0.125, b - 0.125, c + 0.125, d + 0.125)
         inset = 0.12 if key in "lr" else 0.5
         cuts("licon", a + inset, b + 0.12, c - inset, d - 0.12, 0.17, 0.17)
         if key in metal_sides:
@@ -154,7 +173,7 @@ def tap_ring(x0, y0, x1, y1, kind, metal_sides="lrtb", width=0.41):
             box("met1", a + 0.06, b + 0.06, c - 0.06, d - 0.06)
 
 
-# driver band: p row at the bottom, routing channel, n row at the top
+# 1.8 V band: vdd rail, p row, routing channel, n row, vss rail
 
 P_TOP = 2.91
 CHANNEL = P_TOP + 1.1
@@ -162,36 +181,10 @@ N_BOTTOM = CHANNEL + TRACK_PITCH * (BAND_TRACKS - 1) + 0.3 + 1.1
 VDD_RAIL = (0.0, 0.41)
 VSS_RAIL = (N_BOTTOM + 2.5, N_BOTTOM + 2.91)
 BAND_TOP = VSS_RAIL[1] + 0.1
-# band heads share one npc strip a row, since single ones would sit closer than npc spacing
-BAND_ROW = (0.0, BAND_TOP)
-
-
-class Tally:
-    def __init__(self):
-        self.paths = {}
-
-    def add(self, path, what, ohms):
-        self.paths.setdefault(path, []).append((what, ohms))
-
-    def wire(self, path, layer, length, width):
-        self.add(path, f"{layer} {length:.1f}/{width:.2f}", SHEET[layer] * length / width)
-
-    def cut(self, path, kind, count):
-        self.add(path, f"{count} {kind}", CUT_OHMS[kind] / count)
-
-
-tally = Tally()
-
-
-def plate_node(xc, y0, y1, kind, counts):
-    licons, mcons = contact(xc, y0, y1)
-    vias, vias2 = stack(xc, y0, y1)
-    for key, value in ((kind, licons), ("mcon", mcons), ("via", vias), ("via2", vias2)):
-        counts[key] += value
 
 
 def segment(x, up_b, dn, counts):
-    """one driver segment: pull-up strip in the n-well, pull-down strips above the channel"""
+    """one driver segment from x, with its pull-up under the channel and pull-down over it"""
     y0 = P_TOP - 1.0
     centres, gates, x_end = strip(x, y0, 1.0, 0.15, [SD] * 11)
     for i, xc in enumerate(centres):
@@ -200,14 +193,15 @@ def segment(x, up_b, dn, counts):
         elif i % 2 == 0:
             contact(xc, y0, P_TOP, up=P_TOP + 0.86)
         else:
-            plate_node(xc, y0, P_TOP, "pdc", counts)
+            node(xc, y0, P_TOP, "pdc", counts["up"], (y0, P_TOP))
     box("met1", centres[0] - 0.13, P_TOP + 0.6, centres[-1] + 0.13, P_TOP + 0.86)
-    endcaps(gates, y0, P_TOP, top=False)
-    yc = gate_bar(gates[:4], P_TOP, 1, x - 0.32)
-    gate_bar(gates[4:], P_TOP, 1, x_end + 0.32)
+    endcaps(gates, y0, -1)
+    yc = gate_bar(gates[:4], P_TOP, 1, x - 0.32, npc=False)
+    gate_bar(gates[4:], P_TOP, 1, x_end + 0.32, npc=False)
     pin("band", "vctrl", x - 0.32, yc, 1)
     pin("band", up_b, x_end + 0.32, yc, 1)
 
+    # switch then starve, the heads outside the pull-up heads
     ends = []
     for x0, w, gate in ((x - 0.45, 0.5, dn), (x + 3.09, 0.75, "vctrl_n")):
         y1 = N_BOTTOM + w
@@ -218,48 +212,47 @@ def segment(x, up_b, dn, counts):
             elif gate == "vctrl_n":
                 contact(xc, N_BOTTOM, y1, up=VSS_RAIL[0] + 0.1)
             else:
-                plate_node(xc, N_BOTTOM, y1, "ndc", counts)
-        endcaps(gates, N_BOTTOM, y1, bottom=False)
+                node(xc, N_BOTTOM, y1, "ndc", counts["down"], (N_BOTTOM, y1))
+        endcaps(gates, y1, 1)
         pad = x0 - 0.32 if gate == dn else x_end + 0.32
-        yc = gate_bar(gates, N_BOTTOM, -1, pad)
+        yc = gate_bar(gates, N_BOTTOM, -1, pad, npc=False)
         pin("band", gate, pad, yc, -1)
         ends.append(centres)
     box("met1", ends[0][0] - 0.13, N_BOTTOM - 0.86, ends[1][-1] + 0.13, N_BOTTOM - 0.6)
 
 
 def lengths(nodes):
-    return [0.29 if node in ("vdd", "vss") else 0.45 if node is None else 0.7 for node in nodes]
+    return [0.29 if n in ("vdd", "vss") else 0.45 if n is None else 0.7 for n in nodes]
 
 
 def logic(x1, row, w, nodes, gates):
-    """a thin-oxide strip ending at x1, with one head under every gate"""
+    """a thin-oxide strip ending at x1, with a head under every gate"""
     sizes = lengths(nodes)
     x0 = x1 - sum(sizes) - 0.15 * len(gates)
     edge, side = (P_TOP, 1) if row == "p" else (N_BOTTOM, -1)
     y0 = P_TOP - w if row == "p" else N_BOTTOM
     centres, spans, _ = strip(x0, y0, w, 0.15, sizes)
-    for xc, node in zip(centres, nodes):
-        if node == "vdd":
+    for xc, name in zip(centres, nodes):
+        if name == "vdd":
             contact(xc, y0, y0 + w, down=VDD_RAIL[1] - 0.1)
-        elif node == "vss":
+        elif name == "vss":
             contact(xc, y0, y0 + w, up=VSS_RAIL[0] + 0.1)
-        elif node is not None:
+        elif name is not None:
             contact(xc, y0, y0 + w)
-            pin("band", node, xc, y0 + w / 2, side)
-    endcaps(spans, y0, y0 + w, top=(side < 0), bottom=(side > 0))
+            pin("band", name, xc, y0 + w / 2, side)
+    endcaps(spans, edge - side * w, -side)
     for (g0, g1), name in zip(spans, gates):
-        yc = gate_bar([(g0, g1)], edge, side, (g0 + g1) / 2)
+        yc = gate_bar([(g0, g1)], edge, side, (g0 + g1) / 2, npc=False)
         pin("band", name, (g0 + g1) / 2, yc, side)
     return x0
 
 
 def riser_xs(x1, nodes):
-    """local x of the channel pins of a strip ending at x1"""
     sizes = lengths(nodes)
     x = x1 - sum(sizes) - 0.15 * (len(nodes) - 1)
     xs = []
-    for i, (size, node) in enumerate(zip(sizes, nodes)):
-        if node not in ("vdd", "vss", None):
+    for i, (size, name) in enumerate(zip(sizes, nodes)):
+        if name not in ("vdd", "vss", None):
             xs.append(x + size / 2)
         x += size
         if i < len(nodes) - 1:
@@ -269,93 +262,88 @@ def riser_xs(x1, nodes):
 
 
 def place(x1, row, w, nodes, gates):
-    """draws a strip leftwards from x1, sliding it clear of the other row's channel pins"""
+    """draws a strip leftwards from x1, slid clear of the risers already placed"""
     taken = [-p[1] if flip else p[1] for p in pins["band"]]
-    while True:
-        clash = [t for t in taken for r in riser_xs(x1, nodes) if abs(t - r) < 0.45]
-        if not clash:
-            break
+    while any(abs(t - r) < 0.45 for t in taken for r in riser_xs(x1, nodes)):
         x1 -= 0.05
     return logic(x1, row, w, nodes, gates) - 0.6
 
 
-def driver_half(centre_edge):
-    """plate 1 drivers, gates and kick, from the centre outwards; mirrored for plate 2"""
-    x = centre_edge
-    for w, nodes, gates in (
+def driver_half(x):
+    """plate 1 gates, kick, hold and drivers from the centre outwards; drawn mirrored for plate 2"""
+    p_row = [
         (1.0, ["vdd", "kick1"], ["up1_b"]),
         (1.0, ["vdd", "down1_high"], ["up2_high_b"]),
         (1.0, ["vdd", "down1"], ["up2_b"]),
         (2.0, ["vdd", "up1_high_b", "vdd"], ["phi1", "en_high"]),
         (2.0, ["vdd", "up1_b", "vdd"], ["phi1", "en"]),
-    ):
-        x = place(x, "p", w, nodes, gates)
-    p_edge = x
-    x = centre_edge
-    for w, nodes, gates in (
+    ]
+    n_row = [
         (0.42, ["vss", "kick1"], ["en_b"]),
         (0.5, ["vss", "kick1"], ["down1"]),
         (0.5, ["vss", "down1_high"], ["up2_high_b"]),
         (0.5, ["vss", "down1"], ["up2_b"]),
         (2.0, ["up1_high_b", None, "vss"], ["en_high", "phi1"]),
         (2.0, ["up1_b", None, "vss"], ["en", "phi1"]),
-    ):
-        x = place(x, "n", w, nodes, gates)
-    x = min(x, p_edge)
+    ]
+    ends = []
+    for row, strips in (("p", p_row), ("n", n_row)):
+        left = x
+        for w, nodes, gates in strips:
+            left = place(left, row, w, nodes, gates)
+        ends.append(left)
+    x = min(ends)
 
-    # plate hold under the plate met3
-    counts = {"pdc": 0, "ndc": 0, "mcon": 0, "via": 0, "via2": 0}
+    # plate hold
+    counts = {"up": {}, "down": {}}
     hold_right = x
     centres, spans, _ = strip(x - 0.73, N_BOTTOM, 1.0, 0.15, [SD, SD])
-    plate_node(centres[0], N_BOTTOM, N_BOTTOM + 1.0, "ndc", counts)
+    node(centres[0], N_BOTTOM, N_BOTTOM + 1.0, "ndc", {}, (N_BOTTOM, N_BOTTOM + 1.0))
     contact(centres[1], N_BOTTOM, N_BOTTOM + 1.0, up=VSS_RAIL[0] + 0.1)
-    endcaps(spans, N_BOTTOM, N_BOTTOM + 1.0, bottom=False)
-    yc = gate_bar(spans, N_BOTTOM, -1, (spans[0][0] + spans[0][1]) / 2)
-    pin("band", "en_b", (spans[0][0] + spans[0][1]) / 2, yc, -1)
-    counts = {key: 0 for key in counts}
+    endcaps(spans, N_BOTTOM + 1.0, 1)
+    gate = (spans[0][0] + spans[0][1]) / 2
+    pin("band", "en_b", gate, gate_bar(spans, N_BOTTOM, -1, gate, npc=False), -1)
     x -= 0.73 + 1.2
 
-    # eight segments, segment 0 outermost
-    pitch = 6.8
+    # eight segments on a 6.8 pitch, segment 0 outermost
     for k in range(8):
-        last = k == 7
-        segment(x - 5.6 - k * pitch, "up1_b" if last else "up1_high_b", "down1" if last else "down1_high",
-                counts)
-    array_left = x - 5.6 - 7 * pitch - 0.9
-    top, bottom = N_BOTTOM + 1.35, P_TOP - 1.35
+        outer = k == 7
+        segment(x - 5.6 - k * 6.8, "up1_b" if outer else "up1_high_b", "down1" if outer else "down1_high", counts)
+    array_left = x - 5.6 - 7 * 6.8 - 0.9
+    bottom, top = P_TOP - 1.35, N_BOTTOM + 1.35
     box("met3", array_left, bottom, hold_right + 0.3, top)
-    if not flip:
-        # the plate current enters the sheet along its length, so half of it is counted
-        tally.wire("cbot1", "met3", (hold_right - array_left) / 2, top - bottom)
-        for kind in ("pdc", "ndc", "mcon", "via", "via2"):
-            tally.cut("cbot1", kind, counts[kind])
-        tally.add("cbot1", "(cuts of 8 segments in parallel, p and n side each counted whole)", 0.0)
     label(net("cbot1"), "met3", array_left + 1.0, (top + bottom) / 2)
-    return array_left
+
+    # current enters the plate sheet along its length, so half its length is counted
+    for side, kind in (("up", "pdc"), ("down", "ndc")):
+        wire(f"cbot1 {side}", "met3", (hold_right - array_left) / 2, top - bottom)
+        for key in (kind, "mcon", "via", "via2"):
+            cut(f"cbot1 {side}", key, counts[side][key])
+    return array_left, (array_left + hold_right) / 2
 
 
-def centre_logic(edge):
-    """enable decode and the vctrl_n replica (not mirrored)"""
-    x = edge
-    for w, nodes, gates in (
-        (0.84, ["vdd", "en_b"], ["en"]),
-        (0.84, ["vdd", "high_b", "vdd"], ["en", "seg_hi"]),
-        (0.84, ["vdd", "en_high"], ["high_b"]),
-        (1.0, ["vdd", None, "vctrl_n"], ["vctrl", "en_b"]),
+def centre_logic(x):
+    """enable decode and the vctrl_n replica, shared by both plates"""
+    for row, strips in (
+        ("p", [
+            (0.84, ["vdd", "en_b"], ["en"]),
+            (0.84, ["vdd", "high_b", "vdd"], ["en", "seg_hi"]),
+            (0.84, ["vdd", "en_high"], ["high_b"]),
+            (1.0, ["vdd", None, "vctrl_n"], ["vctrl", "en_b"]),
+        ]),
+        ("n", [
+            (0.42, ["vss", "en_b"], ["en"]),
+            (0.84, ["high_b", None, "vss"], ["en", "seg_hi"]),
+            (0.42, ["vss", "en_high"], ["high_b"]),
+            (0.5, ["vctrl_n", "replica_n"], ["en"]),
+            (0.75, ["replica_n", "vss"], ["vctrl_n"]),
+            (0.42, ["vctrl_n", "vss"], ["en_b"]),
+        ]),
     ):
-        x = place(x, "p", w, nodes, gates)
-    assert x > -edge, "centre p row too wide"
-    x = edge
-    for w, nodes, gates in (
-        (0.42, ["vss", "en_b"], ["en"]),
-        (0.84, ["high_b", None, "vss"], ["en", "seg_hi"]),
-        (0.42, ["vss", "en_high"], ["high_b"]),
-        (0.5, ["vctrl_n", "replica_n"], ["en"]),
-        (0.75, ["replica_n", "vss"], ["vctrl_n"]),
-        (0.42, ["vctrl_n", "vss"], ["en_b"]),
-    ):
-        x = place(x, "n", w, nodes, gates)
-    assert x > -edge, f"centre n row too wide, {x}"
+        left = x
+        for w, nodes, gates in strips:
+            left = place(left, row, w, nodes, gates)
+        assert left > -x, f"centre {row} row reaches {left:.2f}"
 
 
 def check_pins(channel):
@@ -366,7 +354,7 @@ def check_pins(channel):
 
 
 def assign_tracks(channel, y_first):
-    """one met2 track per net; nets whose spans do not overlap share a track"""
+    """a met2 track for each net, shared by nets whose spans do not overlap"""
     spans = {}
     for name, x, _, _ in pins[channel]:
         lo, hi = spans.get(name, (x, x))
@@ -391,7 +379,7 @@ def assign_tracks(channel, y_first):
     return track, spans
 
 
-# 5 V switches
+# 5 V switches: a deep n-well with the two isolated p-wells, and the two output n-wells above
 
 HOLE = (-11.3, -1.0)
 C_X = HOLE[0] + 1.71
@@ -400,30 +388,11 @@ O_X = -27.965
 S_X = O_X + 6.61 + 1.6
 NW_RIGHT = -1.5
 EDGE = -34.0
-
-
-def thick_node(xc, y0, y1, counts, vias=None):
-    licons, mcons = contact(xc, y0, y1)
-    counts["licon"] += licons
-    counts["mcon"] += mcons
-    if vias:
-        v1, v2 = stack(xc, *vias)
-        counts["via"] += v1
-        counts["via2"] += v2
-
-
-def report(path, counts, kind, pieces):
-    if flip:
-        return
-    for layer, length, width in pieces:
-        tally.wire(path, layer, length, width)
-    tally.cut(path, kind, counts["licon"])
-    for key in ("mcon", "via", "via2"):
-        tally.cut(path, key, counts[key])
+TRUNK = (EDGE, EDGE + 2.5)
 
 
 def pwell_half(ypd):
-    """isolated p-well of one charge switch and its selectors, inside the shared deep n-well"""
+    """charge switch and its p-well selectors in pw1, half of the shared deep n-well"""
     xd = -HOLE[0] + 1.5
     top = ypd + 18.91
     box("dnwell", -xd, ypd, 0, top)
@@ -432,7 +401,7 @@ def pwell_half(ypd):
     box("nwell", -xd - 0.5, top - 1.5, 0, top + 0.5)
     box("nwell", -1.0, ypd - 0.5, 0, top + 0.5)
 
-    # ring and divider taps on vdd, the divider carries the vdd trunk
+    # vdd taps in the ring and the divider
     tap_ring(-xd + 0.295, ypd + 0.295, xd - 0.295, top - 0.295, "n", metal_sides="lrb")
     box("tap", -0.205, ypd + 0.295, 0, top - 0.295)
     box("li", -0.205, ypd + 0.295, 0, top - 0.295)
@@ -448,17 +417,15 @@ def pwell_half(ypd):
     label(net("pw1"), "met1", HOLE[0] + 0.705, (hole_y0 + hole_y1) / 2)
 
     # charge switch, two fingers of 12: ctop1, vdd_charge1, ctop1
-    plate = {"licon": 0, "mcon": 0, "via": 0, "via2": 0}
-    supply = dict(plate)
+    plate, supply = {}, {}
     centres, gates, c_end = strip(C_X, sy, 12.0, 0.5, [SD] * 3)
     for i, xc in enumerate(centres):
         if i == 1:
-            thick_node(xc, sy, sy + 12.0, supply, (sy, sy + 5.7))
+            node(xc, sy, sy + 12.0, "ndc", supply, (sy, sy + 5.7))
         else:
-            thick_node(xc, sy, sy + 12.0, plate, (sy + 6.4, sy + 12.0))
-    endcaps(gates, sy, sy + 12.0, top=False)
-    yc = gate_bar(gates, sy + 12.0, 1, C_X - 0.32)
-    pin("high", "ctop2", C_X - 0.32, yc, 1)
+            node(xc, sy, sy + 12.0, "ndc", plate, (sy + 6.4, sy + 12.0))
+    endcaps(gates, sy, -1)
+    pin("high", "ctop2", C_X - 0.32, gate_bar(gates, sy + 12.0, 1, C_X - 0.32), 1)
     box("hvntm", C_X - 0.185, sy - 0.185, c_end + 0.185, sy + 12.185)
     box("nsdm", C_X - 0.125, sy - 0.125, c_end + 0.125, sy + 12.125)
 
@@ -468,11 +435,11 @@ def pwell_half(ypd):
         if i % 2 == 0:
             contact(xc, sy, sy + 10.0, down=hole_y0 + 0.6)
         else:
-            thick_node(xc, sy, sy + 10.0, dict(plate), (sy, sy + 10.0))
-    endcaps(gates[2:], sy, sy + 10.0, top=False)
-    endcaps(gates[:2], sy, sy + 10.0, bottom=False)
-    yc = gate_bar(gates[2:], sy + 10.0, 1, p_end + 0.32)
-    pin("high", "ctop1", p_end + 0.32, yc, 1)
+            node(xc, sy, sy + 10.0, "ndc", {}, (sy, sy + 10.0))
+    endcaps(gates[2:], sy, -1)
+    endcaps(gates[:2], sy + 10.0, 1)
+    pin("high", "ctop1", p_end + 0.32, gate_bar(gates[2:], sy + 10.0, 1, p_end + 0.32), 1)
+    # the vdd gates pass under the others to a head that drops onto the vdd strap
     yv = gate_bar(gates[:2], sy, -1, p_end + 0.32, offset=0.47)
     box("via", p_end + 0.245, yv - 0.075, p_end + 0.395, yv + 0.075)
     box("met2", p_end + 0.135, yv - 0.185, p_end + 0.505, yv + 0.185)
@@ -480,26 +447,29 @@ def pwell_half(ypd):
     box("hvntm", PW_X - 0.185, sy - 0.185, p_end + 0.185, sy + 10.185)
     box("nsdm", PW_X - 0.125, sy - 0.125, p_end + 0.125, sy + 10.125)
 
-    # ctop1 over the upper charge switch and the left selector, vdd over the right one
+    # straps: vdd_charge1 low on the charge switch, ctop1 high and over the left selector,
+    # vdd over the right selector into the vdd trunk on the divider
     split = centres[2]
+    box("met3", EDGE, sy - 0.2, c_end + 0.2, sy + 5.7)
     box("met3", EDGE, sy + 6.2, split - 0.25, sy + 12.1)
     box("met3", PW_X - 0.2, sy - 0.1, split - 0.25, sy + 12.1)
     box("met3", split + 0.25, sy - 0.1, -0.8, sy + 10.1)
     box("met3", split + 0.25, yv - 0.3, p_end + 0.6, sy)
-    box("met3", EDGE, sy - 0.2, c_end + 0.2, sy + 5.7)
     label(net("vdd_charge1"), "met3", EDGE + 0.5, sy + 2.8)
     cuts("via", -0.075, sy, 0.075, sy + 10.0, 0.15, 0.17)
     box("met2", -0.15, sy - 0.1, 0, sy + 10.1)
     cuts("via2", -0.1, sy, 0.1, sy + 10.0, 0.2, 0.2)
 
-    report("vdd_charge1", supply, "ndc", [("met3", C_X - EDGE - 0.5, 5.9), ("met1", 12.0 / 3, 0.26)])
-    report("ctop1 charge", plate, "ndc", [("met3", 33.0 - 31.5, 2.5), ("met3", C_X + 31.5, 5.9),
-                                          ("met1", 12.0 / 3, 0.26 * 2)])
-    return sy
+    # stubs take current along their length, so a third of it is counted
+    wire("vdd_charge1", "met3", C_X + 0.935 - (EDGE + 0.5), 5.9)
+    wire("vdd_charge1", "met1", 12.0 / 3, 0.26)
+    for kind, count in supply.items():
+        cut("vdd_charge1", kind, count)
+    return sy, plate
 
 
 def nwell_half(yn, track_y):
-    """output switch and its n-well selectors in their own n-well"""
+    """output switch and its n-well selectors in nw1"""
     left, top = O_X - 1.71, yn + 18.91
     box("nwell", left, yn, NW_RIGHT, top)
     tap_ring(left + 0.5, yn + 0.5, NW_RIGHT - 0.5, top - 0.5, "n", metal_sides="lrt")
@@ -512,17 +482,15 @@ def nwell_half(yn, track_y):
     sy = yn + 2.2
 
     # output switch, eight fingers of 15: ctop1 on even nodes, vout_switch1 on odd
-    plate = {"licon": 0, "mcon": 0, "via": 0, "via2": 0}
-    supply = dict(plate)
+    plate, supply = {}, {}
     centres, gates, o_end = strip(O_X, sy, 15.0, 0.5, [SD] * 9)
     for i, xc in enumerate(centres):
         if i % 2 == 0:
-            thick_node(xc, sy, sy + 15.0, plate, (sy, sy + 7.0))
+            node(xc, sy, sy + 15.0, "pdc", plate, (sy, sy + 7.0))
         else:
-            thick_node(xc, sy, sy + 15.0, supply, (sy + 8.0, sy + 15.0))
-    endcaps(gates, sy, sy + 15.0, bottom=False)
-    yc = gate_bar(gates, sy, -1, o_end + 0.32)
-    pin("high", "ctop2", o_end + 0.32, yc, -1)
+            node(xc, sy, sy + 15.0, "pdc", supply, (sy + 8.0, sy + 15.0))
+    endcaps(gates, sy + 15.0, 1)
+    pin("high", "ctop2", o_end + 0.32, gate_bar(gates, sy, -1, o_end + 0.32), -1)
     box("psdm", O_X - 0.125, sy - 0.125, o_end + 0.125, sy + 15.125)
 
     # selectors: nw1 on even nodes, ctop1 then vout on odd nodes
@@ -531,16 +499,15 @@ def nwell_half(yn, track_y):
         if i % 2 == 0:
             contact(xc, sy, sy + 10.0, up=top - 0.6)
         else:
-            thick_node(xc, sy, sy + 10.0, dict(plate), (sy, sy + 10.0))
-    endcaps(gates, sy, sy + 10.0, bottom=False)
-    yc = gate_bar(gates[:10], sy, -1, S_X - 0.32)
-    pin("high", "vout", S_X - 0.32, yc, -1)
-    yc = gate_bar(gates[10:], sy, -1, s_end + 0.32)
-    pin("high", "ctop1", s_end + 0.32, yc, -1)
+            node(xc, sy, sy + 10.0, "pdc", {}, (sy, sy + 10.0))
+    endcaps(gates, sy + 10.0, 1)
+    pin("high", "vout", S_X - 0.32, gate_bar(gates[:10], sy, -1, S_X - 0.32), -1)
+    pin("high", "ctop1", s_end + 0.32, gate_bar(gates[10:], sy, -1, s_end + 0.32), -1)
     box("psdm", S_X - 0.125, sy - 0.125, s_end + 0.125, sy + 10.125)
     split = centres[10]
 
-    # ctop1 low on the output switch and over the left selector, vout_switch1 high
+    # straps: ctop1 low on the output switch and over the left selectors, vout_switch1 high,
+    # vout over the right selectors with a drop onto its gate track
     box("met3", EDGE, sy - 0.2, o_end + 0.2, sy + 7.1)
     box("met3", o_end, sy - 0.2, S_X, sy + 7.1)
     box("met3", S_X - 0.2, sy - 0.2, split - 0.25, sy + 10.2)
@@ -551,29 +518,29 @@ def nwell_half(yn, track_y):
     label(net("vout_switch1"), "met3", EDGE + 0.5, sy + 11.5)
     label("vout", "met3", s_end - 1.0, sy + 5.0)
 
-    report("vout_switch1", supply, "pdc", [("met3", O_X + 3.3 - EDGE - 0.5, 7.3), ("met1", 15.0 / 3, 0.26 * 4)])
-    report("ctop1 output", plate, "pdc", [("met3", sy + 3.5 - (yn - 10.0), 2.5), ("met3", O_X + 3.3 + 31.5, 7.3),
-                                          ("met1", 15.0 / 3, 0.26 * 5)])
+    middle = (O_X + o_end) / 2
+    wire("vout_switch1", "met3", middle - (EDGE + 0.5), 7.3)
+    wire("vout_switch1", "met1", 15.0 / 3, 0.26 * 4)
+    for kind, count in supply.items():
+        cut("vout_switch1", kind, count)
+    return sy, plate, middle
 
 
 def build(out, plot):
-    global flip, SWAP
+    global flip
     for name in ("cbot1", "ctop1", "pw1", "nw1", "vdd_charge1", "vout_switch1", "kick1", "phi1",
                  "up1_b", "up1_high_b", "down1", "down1_high"):
         other = name.replace("1", "2", 1)
         SWAP[name], SWAP[other] = other, name
 
-    # driver band, plate 1 on the left
-    centre = -10.0
-    for side in (False, True):
-        flip = side
-        array_left = driver_half(centre - 0.3)
+    # band, plate 1 on the left
+    for flip in (False, True):
+        array_left, array_middle = driver_half(-10.3)
     flip = False
-    centre_logic(-centre - 0.3)
+    centre_logic(9.7)
     check_pins("band")
     track, spans = assign_tracks("band", CHANNEL + 0.15)
-    used = len(set(track.values()))
-    assert used <= BAND_TRACKS, f"{used} band tracks"
+    assert len(set(track.values())) <= BAND_TRACKS, "band channel is full"
     half = -array_left + 1.2
 
     box("nwell", -half, -0.4, half, P_TOP + 0.3)
@@ -590,78 +557,105 @@ def build(out, plot):
     box("li", -half, VSS_RAIL[0], half, VSS_RAIL[1])
     cuts("licon", -half + 0.5, VSS_RAIL[0] + 0.12, half - 0.5, VSS_RAIL[1] - 0.12, 0.17, 0.17)
     cuts("mcon", -half + 0.5, VSS_RAIL[0] + 0.12, half - 0.5, VSS_RAIL[1] - 0.12, 0.17, 0.19)
+    # met2 over both rails, clear of the vdd trunk's own vias
+    for y0, y1, m0, m1 in ((-0.045, 0.455, -0.4, 1.6), (VSS_RAIL[0] - 0.045, VSS_RAIL[1] + 0.045,
+                                                        VSS_RAIL[0] - 0.55, VSS_RAIL[1] + 1.0)):
+        box("met2", -half, m0, half, m1)
+        for side in (-1, 1):
+            cuts("via", side * 1.0, y0, side * (half - 0.6), y1, 0.15, 0.17)
+    # one npc strip a row, since the heads are closer than the npc spacing
     box("npc", -half, P_TOP + 0.14, half, P_TOP + 0.51)
     box("npc", -half, N_BOTTOM - 0.51, half, N_BOTTOM - 0.14)
 
-    # switches and their wells
+    # switches, their wells, and the ctop1 trunk that joins them and lands on the gate tracks
     ypd = BAND_TOP + 1.5 + 1.41
     yn = ypd + 18.91 + 5.0
     high_y = ypd + 18.91 + 1.7
-    for side in (False, True):
-        flip = side
-        pwell_half(ypd)
-        nwell_half(yn, high_y)
-        # ctop1 trunk joins both switches and lands on the gate tracks
-        box("met3", EDGE, ypd + 3.7 + 6.2, EDGE + 2.5, yn + 2.2 + 7.1)
-        pin("high", "ctop1", EDGE + 1.25, high_y, 0)
-        label(net("ctop1"), "met3", EDGE + 1.25, yn - 1.0)
+    port_y = yn - 1.0
+    for flip in (False, True):
+        charge_y, charge = pwell_half(ypd)
+        output_y, output, middle = nwell_half(yn, high_y)
+        box("met3", TRUNK[0], charge_y + 6.2, TRUNK[1], output_y + 7.1)
+        pin("high", "ctop1", sum(TRUNK) / 2, high_y, 0)
+        label(net("ctop1"), "met3", sum(TRUNK) / 2, port_y)
     flip = False
     check_pins("high")
     assign_tracks("high", high_y)
     top = yn + 18.91 + 0.91
     box("hvi", EDGE - 1.0, ypd - 1.7, -EDGE + 1.0, top + 0.3)
 
-    # vdd trunk from the rail to the deep n-well ring
+    trunk = TRUNK[1] - TRUNK[0]
+    wire("ctop1 charge", "met3", port_y - (charge_y + 9.15), trunk)
+    wire("ctop1 charge", "met3", C_X + 0.935 - sum(TRUNK) / 2, 5.9)
+    wire("ctop1 charge", "met1", 12.0 / 3, 0.26 * 2)
+    for kind, count in charge.items():
+        cut("ctop1 charge", kind, count)
+    wire("ctop1 output", "met3", output_y + 3.45 - port_y, trunk)
+    wire("ctop1 output", "met3", middle - sum(TRUNK) / 2, 7.3)
+    wire("ctop1 output", "met1", 15.0 / 3, 0.26 * 5)
+    for kind, count in output.items():
+        cut("ctop1 output", kind, count)
+
+    # vdd trunk from the band rail to the deep n-well ring and divider
     box("met3", -0.8, VDD_RAIL[0] - 0.1, 0.8, ypd + 18.0)
     for y0, y1 in ((VDD_RAIL[0] - 0.05, VDD_RAIL[1] + 0.05), (ypd + 0.35, ypd + 0.65)):
         cuts("via", -0.6, y0, 0.6, y1, 0.15, 0.17)
         box("met2", -0.7, y0 - 0.05, 0.7, y1 + 0.05)
         cuts("via2", -0.6, y0, 0.6, y1, 0.2, 0.2)
 
-    # block guard ring on vss, joined to the band rail and the switch rings
+    # block guard ring, joined to the band rail and the switch rings
     ring = (-half - 1.3, -1.31, half + 1.3, top + 1.5)
     tap_ring(*ring, "p")
     box("met1", ring[0], VSS_RAIL[0] - 0.1, ring[2], VSS_RAIL[1] + 0.1)
-    for side in (False, True):
-        flip = side
+    for flip in (False, True):
         box("met1", ring[0] + 0.2, yn + 9.0, O_X - 2.3, yn + 9.5)
         box("met1", ring[0] + 0.2, ypd + 9.0, -14.0, ypd + 9.5)
     flip = False
+
+    # the supplies enter the rails at the centre (vdd) and at the ring (vss), up to the array middle
+    rail("vdd rail", -array_middle, [("met1", 0.61), ("met2", 2.0)])
+    rail("vss rail", array_middle - ring[0], [("met1", 0.61), ("met2", 1.96)])
+    for name, parts in (("charge path", ("vdd_charge1", "ctop1 charge", "cbot1 down", "vss rail")),
+                        ("delivery path", ("vdd rail", "cbot1 up", "ctop1 output", "vout_switch1"))):
+        paths[name] = [(part, sum(ohms for _, ohms in paths[part])) for part in parts]
 
     for name in ("phi1", "phi2", "seg_hi", "en", "vctrl", "kick1", "kick2"):
         label(name, "met2", spans[name][0], track[name])
     label("vdd", "met1", 0.0, 0.205)
     label("vss", "met1", ring[0] + 0.2, (ring[1] + ring[3]) / 2)
-    write(out, plot, ring)
+    write(out, ring)
+    if plot:
+        render(out, plot)
 
 
-def write(out, plot, ring):
+def write(out, ring):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("pump_core")
     by_layer = {}
     for layer, x0, y0, x1, y1 in shapes:
-        by_layer.setdefault(layer, []).append(gdstk.rectangle((x0, y0), (x1, y1)))
+        by_layer.setdefault(layer, set()).add((x0, y0, x1, y1))
     for layer, rects in by_layer.items():
         number, datatype = LAYERS[layer]
-        if layer in ("licon", "mcon", "via", "via2"):
-            unique = {tuple(map(tuple, r.points)) for r in rects}
-            cell.add(*[gdstk.Polygon(points, layer=number, datatype=datatype) for points in unique])
-        else:
-            cell.add(*gdstk.boolean(rects, [], "or", precision=1e-3, layer=number, datatype=datatype))
+        polygons = [gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype) for x0, y0, x1, y1 in rects]
+        if layer not in ("licon", "mcon", "via", "via2"):
+            polygons = gdstk.boolean(polygons, [], "or", precision=1e-3, layer=number, datatype=datatype)
+        cell.add(*polygons)
     for name, layer, x, y in labels:
         cell.add(gdstk.Label(name, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
 
-    width, height = ring[2] - ring[0], ring[3] - ring[1]
-    print(f"pump_core {width:.1f} x {height:.1f} um, {len(shapes)} rectangles")
-    print("path resistance from drawn squares and cut counts, budget 50 ohm a path")
-    for path, parts in tally.paths.items():
+    print(f"pump_core {ring[2] - ring[0]:.1f} x {ring[3] - ring[1]:.1f} um")
+    print("wire resistance of plate 1 from drawn squares and cut counts (plate 2 is its mirror image)")
+    for path, parts in paths.items():
         total = sum(ohms for _, ohms in parts)
-        detail = ", ".join(f"{what} {ohms:.2f}" for what, ohms in parts if ohms)
-        print(f"  {path:<14} {total:6.2f} ohm  {'ok' if total <= 50 else 'over'}  {detail}")
-    if plot:
-        render(out, plot)
+        if path.endswith(" path"):
+            verdict = "within" if total <= BUDGET else "OVER"
+            print(f"  {path:<13} {total:6.2f} ohm  {verdict} its {BUDGET:.0f} ohm of wiring: "
+                  + " + ".join(what for what, _ in parts))
+            continue
+        detail = ", ".join(f"{what} {ohms:.2f}" for what, ohms in parts)
+        print(f"  {path:<13} {total:6.2f} ohm  {detail}")
 
 
 def render(gds, png):
@@ -672,7 +666,7 @@ def render(gds, png):
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 1200, 700)
+    view.save_image(str(png), 1200, 560)
 
 
 if __name__ == "__main__":
