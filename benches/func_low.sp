@@ -44,10 +44,10 @@ rtrim3 high trim3 1k
 iload vout 0 25u
 
 * start in regulation
-* vctrl at full load of the three corners lies on one line of their supply
-.param vctrl_ic = {0.874 + 3.5 * (vdd - 1.8)}
-.ic v(vout)=2.995 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.2
-+ v(xdut.xota.inn)=1.2 v(xdut.xota.pi_mid)=1.2
+* vctrl and the output at full load of the three corners, fitted to their supply
+.param vctrl_ic = {0.864 + 3.432 * (vdd - 1.8) - 0.19 * (vdd - 1.8) * (vdd - 1.8)}
+.ic v(vout)=2.993 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.1975
++ v(xdut.xota.inn)=1.1975 v(xdut.xota.pi_mid)=1.1975
 + v(xdut.ctop1)=1.75 v(xdut.ctop2)=3.05 v(xdut.cbot1)=0 v(xdut.cbot2)=1.3
 
 * the bias core has a second, zero-current operating point: start from the running one

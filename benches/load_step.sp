@@ -40,20 +40,20 @@ rtrim1 low trim1 1k
 rtrim2 low trim2 1k
 rtrim3 high trim3 1k
 
-* load: 20 uA, 200 uA from 4 us to 12 us, 10 ns edges
-iload vout 0 pwl(0 20u 4u 20u 4.01u 200u 12u 200u 12.01u 20u)
+* load: 20 uA, 200 uA from 2 us to 8 us, 10 ns edges
+iload vout 0 pwl(0 20u 2u 20u 2.01u 200u 8u 200u 8.01u 20u)
 
 * start in regulation at 20 uA
-* vctrl at 20 uA of the three corners lies on one line of their supply
-.param vctrl_ic = {1.07 + 3.5 * (vdd - 1.8)}
-.ic v(vout)=3.0 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.2
-+ v(xdut.xota.inn)=1.2 v(xdut.xota.pi_mid)=1.2
+* vctrl and the output at 20 uA of the three corners, fitted to their supply
+.param vctrl_ic = {1.044 + 3.797 * (vdd - 1.8) + 1.11 * (vdd - 1.8) * (vdd - 1.8)}
+.ic v(vout)=2.995 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.1975
++ v(xdut.xota.inn)=1.1975 v(xdut.xota.pi_mid)=1.1975
 + v(xdut.ctop1)=1.8 v(xdut.ctop2)=3.0 v(xdut.cbot1)=0 v(xdut.cbot2)=1.2
 
 * the bias core has a second, zero-current operating point: start from the running one
 .nodeset v(xdut.xbias.pgate)={vdd - 1.05} v(xdut.xbias.ngate)=0.59
 
-.tran 1n 20u
+.tran 1n 13u
 .control
 save v(vout) v(xdut.ov)
 + v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)

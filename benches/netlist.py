@@ -14,6 +14,7 @@ RATINGS = {
     "sky130_fd_pr__pfet_01v8": 1.95,
     "sky130_fd_pr__pfet_01v8_lvt": 1.95,
     "sky130_fd_pr__pfet_01v8_hvt": 1.95,
+    "sky130_fd_pr__special_nfet_01v8": 1.95,
     "sky130_fd_pr__nfet_g5v0d10v5": 5.5,
     "sky130_fd_pr__pfet_g5v0d10v5": 5.5,
 }

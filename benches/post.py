@@ -186,8 +186,8 @@ def func_low(folder):
     return pump_figures(folder, 400e-9, 25e-6)
 
 
-STEP_UP = 4e-6
-STEP_DOWN = 12e-6
+STEP_UP = 2e-6
+STEP_DOWN = 8e-6
 SETTLE_BAND = 0.030
 
 

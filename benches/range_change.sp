@@ -34,10 +34,10 @@ rtrim3 high trim3 1k
 iload vout 0 25u
 
 * start in regulation at light load
-* vctrl at 25 uA of the three corners lies on one line of their supply
-.param vctrl_ic = {1.07 + 3.5 * (vdd - 1.8)}
-.ic v(vout)=3.0 v(xdut.xsplit.vctrl)={vctrl_ic} v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.2
-+ v(xdut.xsplit.xota.inn)=1.2 v(xdut.xsplit.xota.pi_mid)=1.2
+* vctrl and the output at 25 uA of the three corners, fitted to their supply
+.param vctrl_ic = {1.044 + 3.797 * (vdd - 1.8) + 1.11 * (vdd - 1.8) * (vdd - 1.8)}
+.ic v(vout)=2.995 v(xdut.xsplit.vctrl)={vctrl_ic} v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.1975
++ v(xdut.xsplit.xota.inn)=1.1975 v(xdut.xsplit.xota.pi_mid)=1.1975
 + v(xdut.xsplit.ctop1)=1.8 v(xdut.xsplit.ctop2)=3.0 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.2
 
 * the bias core has a second, zero-current operating point: start from the running one

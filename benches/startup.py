@@ -15,6 +15,9 @@ import whole
 
 ENABLE = 1e-6
 STOP = 24e-6
+# reenable: regulating from the operating point, low from DISABLE until REENABLE
+DISABLE = 2e-6
+REENABLE = 3e-6
 WINDOW = 2e-6
 BAND = 0.030
 BENCH_NODES = ["vdd", "0", "vout", "vref", "clk", "en", "range", "trim0", "trim1", "trim2", "trim3"]
@@ -27,8 +30,7 @@ def voltage(node):
 def deck(header, cells, devices, reenable, vdd):
     pairs = netlist.junctions(devices)
     if reenable:
-        # regulating at the operating point, low from 1 ns until ENABLE, then enabled again
-        enable = f"pwl(0 {{vdd}} 1e-09 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
+        enable = f"pwl(0 {{vdd}} {DISABLE:.4g} {{vdd}} {DISABLE + 1e-9:.4g} 0 {REENABLE:.4g} 0 {REENABLE + 1e-9:.4g} {{vdd}})"
     else:
         enable = f"pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
     lines = [
@@ -95,8 +97,9 @@ def main(argv):
         data = measure.read_wrdata(os.path.join(folder, "vout.txt"), ["v(vout)"])
         time, vout = data["time"], data["v(vout)"]
         final = measure.mean(time, vout, STOP - WINDOW, STOP)
-        settle = measure.settle_time(time, vout, ENABLE, final, BAND)
-        overshoot = measure.overshoot(time, vout, ENABLE, STOP, final)
+        enabled = REENABLE if reenable else ENABLE
+        settle = measure.settle_time(time, vout, enabled, final, BAND)
+        overshoot = measure.overshoot(time, vout, enabled, STOP, final)
         upsets = whole.logic_upsets(folder, supply)
     except (whole.SimulationError, measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"startup: {error}", file=sys.stderr)

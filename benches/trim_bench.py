@@ -14,8 +14,13 @@ import whole
 sys.path.insert(0, os.path.join(whole.ROOT, "model"))
 import trim  # noqa: E402
 
-HIGH = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9, "stop": 10e-6}
-LOW = {"frequency": 2.5e6, "range_high": False, "load": "iload vout 0 25u", "current": 25e-6, "step": 4e-9, "stop": 40e-6}
+# the untrimmed output can lie 60 mV from its preset, so its run is longer than the trimmed ones
+UNTRIMMED = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9,
+             "stop": 8e-6, "vout": 2.995}
+HIGH = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9,
+        "stop": 5e-6, "vout": 3.0}
+LOW = {"frequency": 2.5e6, "range_high": False, "load": "iload vout 0 25u", "current": 25e-6, "step": 4e-9,
+       "stop": 20e-6, "vout": 3.0}
 
 
 def deck(header, netlist, mode, code, vdd):
@@ -24,7 +29,7 @@ def deck(header, netlist, mode, code, vdd):
         header,
         f".include {netlist}",
         whole.harness(mode["frequency"], mode["range_high"], code, mode["load"]),
-        whole.regulation_ic(vdd),
+        whole.regulation_ic(vdd, mode["vout"]),
         f".tran {mode['step']:.3g} {mode['stop']:.3g}",
         ".control",
         "save v(vout) i(vsupply) v(vdd)",
@@ -65,7 +70,8 @@ def main():
         trim_header = whole.header_at(header, temp=27, vdd=1.8)
         markers = []
 
-        marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, HIGH, trim.DEFAULT_CODE, 1.8), HIGH, 1.8)
+        marker, untrimmed = run(folder, "untrimmed", deck(trim_header, netlist, UNTRIMMED, trim.DEFAULT_CODE, 1.8),
+                                UNTRIMMED, 1.8)
         markers.append(marker)
         code = trim.pick_code(untrimmed["vout"])
 

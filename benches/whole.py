@@ -11,13 +11,14 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-def regulation_ic(vdd):
+def regulation_ic(vdd, vout=2.995):
     """Operating point of a pump regulating at full load, as .ic lines."""
-    # full-load vctrl of the three corners lies on one line of their supply
-    vctrl = round(0.874 + 3.5 * (vdd - 1.8), 3)
+    # full-load vctrl of the three corners, fitted to their supply
+    offset = vdd - 1.8
+    vctrl = round(0.868 + 3.566 * offset - 0.94 * offset ** 2, 3)
     return (
-        f".ic v(vout)=3.0 v(xdut.xsplit.vctrl)={vctrl} v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.2\n"
-        "+ v(xdut.xsplit.xota.inn)=1.2 v(xdut.xsplit.xota.pi_mid)=1.2\n"
+        f".ic v(vout)={vout} v(xdut.xsplit.vctrl)={vctrl} v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.1975\n"
+        "+ v(xdut.xsplit.xota.inn)=1.1975 v(xdut.xsplit.xota.pi_mid)=1.1975\n"
         "+ v(xdut.xsplit.ctop1)=1.75 v(xdut.xsplit.ctop2)=3.05 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.3\n"
         + bias_nodeset(vdd)
     )

@@ -30,6 +30,9 @@ xloadov first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58
 * about 7.6 mV below vref and leaves the rising one at the balance point.
 xhystswitch first ov hyst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhyst hyst ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold the hysteresis node low while disabled, when both its devices are off and
+* the enable edge would otherwise charge it through their gates
+xhyst_off hyst en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gain stage
 * same current density as the mirror, and small to keep the load on first low

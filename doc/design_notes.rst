@@ -136,6 +136,91 @@ Time step of the whole-circuit runs
    step also capped the internal step at 0.2 ns. A 1 ns print step leaves the
    step to the truncation error control.
 
+Logic edges crossed in one step
+   At the default tolerances a 20 MHz whole-circuit run crossed every edge of
+   the control logic's clk_in with at most one solution point between 10 and
+   90%, and in one fast-corner trim run a synchronizer flop changed state on
+   a falling clock edge. Settings were chosen on a 2 us func_high run at tt
+   (schematic, one ngspice thread, CPU seconds with about 6 s of set-up),
+   counting the solution points inside each of the 80 clk_in edges:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Settings
+        - CPU
+        - Points inside an edge, least and median
+        - Edges with one point or none
+      * - default (trapezoidal, trtol 7, reltol 1e-3)
+        - 28 to 31 s
+        - 1, 1
+        - 80
+      * - gear
+        - 50 s
+        - 0, 1
+        - 41
+      * - trtol 1
+        - 68 s
+        - 1, 3
+        - 2
+      * - reltol 1e-4
+        - 71 s
+        - 1, 4
+        - 2
+      * - steps bounded at 0.1 ns
+        - 116 s
+        - 1, 1.5
+        - 40
+      * - gear, trtol 1
+        - 84 s
+        - 3, 5
+        - 0
+      * - gear, reltol 1e-4
+        - 98 s
+        - 3, 6
+        - 0
+      * - clock edges written in ten points
+        - 54 s
+        - 5, 7
+        - 0
+      * - gear, clock edges written in ten points
+        - 60 s
+        - 6, 7.5
+        - 0
+      * - gear, clock edges written in five points
+        - 56 s
+        - 4, 4.5
+        - 0
+
+   Every whole-circuit bench now uses gear integration (the configuration's
+   spice options) and writes each 1 ns clock edge as a piecewise-linear
+   source with ten points, which forces the solver through every clock edge
+   at 0.1 ns for about twice the CPU time of the default. The kit's cell
+   netlists also get junction areas (0.29 um of diffusion each side) where
+   the logic netlist is written. Every whole-circuit run counts the
+   synchronizer and clock-gate output changes that its inputs do not explain
+   (logic_upsets), and every steady-state run prints the change of the mean
+   output between the halves of its window (window_drift_mv).
+
+Backward charge read from the switch ports
+   Once the switches had ports of their own, the backward charge was read from
+   the terminal current, and taking only its negative part gave 0.29 pC an edge
+   at tt against 0.150 pC from the device currents. The negative part also holds
+   the charge that couples through the switch's overlap and junction
+   capacitances while its plate swings, which flows back within the same
+   stretch. The figure now nets the charge over each stretch in which the
+   switch is reverse biased (0.117 pC an edge at tt, func_high, 5 us run).
+
+Shorter runs from fitted operating points
+   Tighter integration doubled the CPU time of a whole-circuit run, so the
+   runs were shortened. vctrl, the PI node and VOUT at full load were read at
+   the end of 10 us (high range) and 40 us (low range) runs at each corner
+   and fitted to the supply, and the benches start from that fit. func_high
+   now runs 5 us (window drift 0.11 mV at tt, 166 s of CPU), func_low 20 us
+   (0.83 mV at tt), load_step 13 us and the trimmed runs of the trim bench
+   5 and 20 us. The untrimmed run keeps 8 us, because a mismatch sample can
+   sit 60 mV from the preset.
+
 Switch stage and clock
 ----------------------
 

@@ -136,9 +136,95 @@ specification.
      - 3.000 V lies midway between codes 7 and 8, and divider_dc reports the
        smaller of the two excursions from 3.000 V as range_mv.
      - trim_range
+   * - R13
+     - Fast corner, 25 uA, low range: the vctrl clamp already pulls stage1
+       harder than a 4 mV error at the full-load segment current, so VOUT
+       settles at 2.909 V after a range change.
+     - blocker
+     - A clamp with a sharp threshold, taking under 1% of the first-stage
+       current at the full-load segment current.
+     - ota_ac clamp share, range_change_low_output, func_low at fast
+   * - R14
+     - Bias core at zero current with EN high: bias_ok stays high, the
+       comparator reads an over-voltage, and the pump stops for good.
+     - serious
+     - Level-sensitive start-up, bias_ok from a live comparison of the core
+       current, soft start and OTA held while bias_ok is low.
+     - bias_zero block deck, bias_start
+   * - R15
+     - Slow start-up: the output switches' n-wells lag a kicked top plate
+       by 0.47 V while VOUT is still low.
+     - serious
+     - Open, see the pending list.
+     - junction_forward, reenable_junction_forward
+   * - R16
+     - Fast trim run: a synchronizer flop changes on a falling clock edge,
+       and a clock-gate latch drops at every closing edge.
+     - serious
+     - Gear integration, clock edges written point by point, junction
+       areas on the kit cells, logic_upsets in every whole-circuit run.
+     - the logic_upsets rows of every whole-circuit bench
+   * - R17
+     - Fast corner: NAND stack nodes undershoot ground, and the stress and
+       junction scans cover two of seven blocks.
+     - serious
+     - Clocks at the ground side of every NAND stack, and the scans cover
+       every MOSFET of every block, kit cells included, failing on an
+       unrated device.
+     - junction_forward, device_stress and their re-enable rows
+   * - R18
+     - Trim runs read ripple and the output while VOUT still drifts.
+     - serious
+     - Operating points fitted per corner, window_drift_mv printed and held
+       to 1 mV.
+     - func_high_window_drift, func_low_window_drift, trim_window_drift
+   * - R19
+     - ota_ac holds the OTA at half the full-load segment current, so its
+       DC gain reads 21 dB low.
+     - major
+     - ota_ac at the full-load vctrl of its corner.
+     - ota_ac gain_high_db, ota_phase_margin rows
+   * - R20
+     - The extracted core adds about half again to every whole-circuit run.
+     - serious
+     - Folded extracted netlist, budget of 200 CPU-minutes, CPU time of
+       every bench recorded.
+     - CPU time printed by CI
+   * - R21
+     - Extraction renames devices, so @m probes and LVS break.
+     - serious
+     - Switch ports of their own read by 0 V sources in the testbench, kick
+       MIMs and well junctions at the top level.
+     - func_high backward_pc_edge, lvs of pump_core
+   * - R22
+     - The kick amplitude rests on the flying MIM's bottom-plate
+       capacitance, which neither extraction nor the MIM model holds.
+     - serious
+     - cbot1_sub and cbot2_sub stay at the top level.
+     - pump_core kick_step_v row
+   * - R23
+     - The wire resistance of the switch and plate paths is never checked.
+     - minor
+     - The layout script prints each path's resistance against 50 ohm.
+     - output of make gds (26.6 ohm charge path, 18.9 ohm delivery path)
+   * - R24
+     - Several tests cannot fail on the mistakes they guard.
+     - major
+     - Tests rewritten with unequal values in both orders, the real
+       hysteresis direction, and a re-enable after 2 us of regulation.
+     - pytest, reenable rows
+   * - R25
+     - A power-up from zero supply at -40 C stops at the deep n-well
+       diode.
+     - serious
+     - Open, see the pending list.
+     - startup from a supply ramp at slow, outside CI
 
-Two changes made during the first design depart from the reviewed plan and
-have not been through such a review yet: the edge kick capacitor on each
-bottom plate (see the design notes, switch stage), and the follower that
-drives the PI network's Rin from the soft-start node (design notes, OTA and
-bias).
+
+Rows R13 to R25 come from a review of the first transistor design, which
+also took in the two changes that design had made to the plan: the edge kick
+capacitor on each bottom plate and the follower that drives the PI network's
+Rin from the soft-start node. Both were found sound apart from the faults
+listed (R15, R22). Each "covered by" entry names a row or bench of the
+sign-off configurations, and a row that is still open stands in the pending
+list with its best figure.

@@ -115,7 +115,7 @@ def test_load_step_figures(folder):
     # 3.010 V at light load, 2.990 V at full load
     vout = np.full_like(time, 3.010)
     after_up = (time >= post.STEP_UP) & (time < post.STEP_DOWN)
-    vout[after_up] = 2.990 - 0.1 * np.exp(-(time[after_up] - post.STEP_UP) / 1e-6)
+    vout[after_up] = 2.990 - 0.1 * np.exp(-(time[after_up] - post.STEP_UP) / 0.5e-6)
     after_down = time >= post.STEP_DOWN
     vout[after_down] = 3.010 + 0.06 * np.exp(-(time[after_down] - post.STEP_DOWN) / 1e-6) - 0.02 * np.exp(
         -(time[after_down] - post.STEP_DOWN) / 0.05e-6)
@@ -126,7 +126,7 @@ def test_load_step_figures(folder):
     # deviation from the light-load level: 20 mV of load regulation and the 100 mV dip
     assert figures["deviation_mv"] == pytest.approx(120, abs=0.5)
     # settling towards the full-load level: 0.1 exp(-t/tau) = 0.03 at tau ln(10/3)
-    assert figures["settle_us"] == pytest.approx(math.log(10 / 3), rel=0.01)
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(10 / 3), rel=0.01)
     # release peak above the full-load level it starts from
     assert figures["release_overshoot_mv"] == pytest.approx(20 + 60 - 20 * 0.37, abs=8)
     assert figures["vout_light_v"] == pytest.approx(3.010, abs=1e-4)

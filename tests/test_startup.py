@@ -34,7 +34,7 @@ def test_deck_checks_every_terminal_pair():
 
 def test_reenable_deck_starts_in_regulation():
     text, _ = startup.deck("* header", "cells.spice", DEVICES, reenable=True, vdd=1.71)
-    assert "vctrl)=0.559" in text
+    assert "vctrl)=0.539" in text
 
 
 def run_startup(tmp_path, monkeypatch, output):

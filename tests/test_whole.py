@@ -26,9 +26,9 @@ def test_code_pins_lsb_first():
 
 
 def test_regulation_ic_by_supply():
-    assert "vctrl)=0.559" in whole.regulation_ic(1.71)
-    assert "vctrl)=0.874" in whole.regulation_ic(1.8)
-    assert "vctrl)=1.189" in whole.regulation_ic(1.89)
+    assert "vctrl)=0.539" in whole.regulation_ic(1.71)
+    assert "vctrl)=0.868" in whole.regulation_ic(1.8)
+    assert "vctrl)=1.181" in whole.regulation_ic(1.89)
 
 
 def test_printed_value():
