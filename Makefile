@@ -28,9 +28,16 @@ build/logic/pump_ctrl.spice: build/logic/pump_ctrl.json flow/logic_spice.py
 LAYOUT_GDS := build/gds/pump_core.gds
 LAYOUT_PLOT := doc/pump_core_layout.png
 
-.PHONY: gds
+.PHONY: gds folded
 gds:
 	$(PYTHON) layout/pump_core.py -o $(LAYOUT_GDS) --plot $(LAYOUT_PLOT)
+
+# pump_core as Magic extracts it, with its parallel fingers folded
+FOLDED := build/folded/pump_core.spice
+
+folded: gds
+	signoff extract signoff/pump_core.toml pump_core
+	$(PYTHON) flow/fold_extracted.py build/extracted/pump_core.spice -o $(FOLDED)
 
 tables:
 	$(PYTHON) model/sizing_tables.py -o build/tables
@@ -43,7 +50,7 @@ pump: logic
 	signoff sim signoff/patina_pump.toml func_high --corner tt
 	signoff sim signoff/patina_pump.toml func_low --corner tt
 
-signoff: logic
+signoff: logic gds
 	cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
