@@ -28,8 +28,12 @@ build/logic/pump_ctrl.spice: build/logic/pump_ctrl.json flow/logic_spice.py
 LAYOUT_GDS := build/gds/pump_core.gds
 LAYOUT_PLOT := doc/pump_core_layout.png
 
-.PHONY: gds folded
+.PHONY: gds folded plots
 gds:
+	$(PYTHON) layout/pump_core.py -o $(LAYOUT_GDS)
+
+# the committed picture of the layout
+plots:
 	$(PYTHON) layout/pump_core.py -o $(LAYOUT_GDS) --plot $(LAYOUT_PLOT)
 
 # pump_core as Magic extracts it, with its parallel fingers folded
@@ -50,7 +54,7 @@ pump: logic
 	signoff sim signoff/patina_pump.toml func_high --corner tt
 	signoff sim signoff/patina_pump.toml func_low --corner tt
 
-signoff: logic gds
+signoff: logic folded
 	cat signoff/pending
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

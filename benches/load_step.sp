@@ -50,6 +50,11 @@ iload vout 0 pwl(0 20u 2u 20u 2.01u 200u 8u 200u 8.01u 20u)
 + v(xdut.xota.inn)=1.1975 v(xdut.xota.pi_mid)=1.1975
 + v(xdut.ctop1)=1.8 v(xdut.ctop2)=3.0 v(xdut.cbot1)=0 v(xdut.cbot2)=1.2
 
+* synchronizers as a running pump has them, set on each kit flop's slave node and its inverse
+.ic v(xdut.xlogic.xrun_sync_0.a_1108_47#)={vdd} v(xdut.xlogic.xrun_sync_0.a_1283_21#)=0 v(xdut.xlogic.xrun_sync_1.a_1108_47#)={vdd} v(xdut.xlogic.xrun_sync_1.a_1283_21#)=0
++ v(xdut.xlogic.xov_sync_0.a_1108_47#)=0 v(xdut.xlogic.xov_sync_0.a_1283_21#)={vdd} v(xdut.xlogic.xov_sync_1.a_1108_47#)=0 v(xdut.xlogic.xov_sync_1.a_1283_21#)={vdd}
++ v(xdut.xlogic.xrange_sync_0.a_1108_47#)={vdd} v(xdut.xlogic.xrange_sync_0.a_1283_21#)=0 v(xdut.xlogic.xrange_hi.a_1108_47#)={vdd} v(xdut.xlogic.xrange_hi.a_1283_21#)=0
+
 * the bias core has a second, zero-current operating point: start from the running one
 .nodeset v(xdut.xbias.pgate)={vdd - 1.05} v(xdut.xbias.ngate)=0.59
 

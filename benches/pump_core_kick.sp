@@ -22,8 +22,8 @@ cbot1_sub cbot1 0 0.4p
 cbot2_sub cbot2 0 0.4p
 
 * kick capacitors
-xkick1_cap cbot1 kick1 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
-xkick2_cap cbot2 kick2 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+xkick1_cap cbot1 kick1 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xkick2_cap cbot2 kick2 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * well junctions, as at the top level
 cpw1_dnw pw1 vdd {sw_pw_dnw_cj*240e-12}

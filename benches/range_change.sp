@@ -40,6 +40,11 @@ iload vout 0 25u
 + v(xdut.xsplit.xota.inn)=1.1975 v(xdut.xsplit.xota.pi_mid)=1.1975
 + v(xdut.xsplit.ctop1)=1.8 v(xdut.xsplit.ctop2)=3.0 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.2
 
+* synchronizers as a running pump has them, set on each kit flop's slave node and its inverse
+.ic v(xdut.xsplit.xlogic.xrun_sync_0.a_1108_47#)={vdd} v(xdut.xsplit.xlogic.xrun_sync_0.a_1283_21#)=0 v(xdut.xsplit.xlogic.xrun_sync_1.a_1108_47#)={vdd} v(xdut.xsplit.xlogic.xrun_sync_1.a_1283_21#)=0
++ v(xdut.xsplit.xlogic.xov_sync_0.a_1108_47#)=0 v(xdut.xsplit.xlogic.xov_sync_0.a_1283_21#)={vdd} v(xdut.xsplit.xlogic.xov_sync_1.a_1108_47#)=0 v(xdut.xsplit.xlogic.xov_sync_1.a_1283_21#)={vdd}
++ v(xdut.xsplit.xlogic.xrange_sync_0.a_1108_47#)={vdd} v(xdut.xsplit.xlogic.xrange_sync_0.a_1283_21#)=0 v(xdut.xsplit.xlogic.xrange_hi.a_1108_47#)={vdd} v(xdut.xsplit.xlogic.xrange_hi.a_1283_21#)=0
+
 * the bias core has a second, zero-current operating point: start from the running one
 .nodeset v(xdut.xsplit.xbias.pgate)={vdd - 1.05} v(xdut.xsplit.xbias.ngate)=0.59
 

@@ -41,6 +41,7 @@ def deck(header, cells, devices, reenable, vdd):
     ]
     if reenable:
         lines.append(whole.regulation_ic(vdd))
+        lines.append(whole.synchronizer_ic(True))
     lines += [
         f".tran 1n {STOP:.4g}",
         ".control",

@@ -30,6 +30,7 @@ def deck(header, netlist, mode, code, vdd):
         f".include {netlist}",
         whole.harness(mode["frequency"], mode["range_high"], code, mode["load"]),
         whole.regulation_ic(vdd, mode["vout"]),
+        whole.synchronizer_ic(mode["range_high"]),
         f".tran {mode['step']:.3g} {mode['stop']:.3g}",
         ".control",
         "save v(vout) i(vsupply) v(vdd)",

@@ -24,6 +24,17 @@ def regulation_ic(vdd, vout=2.995):
     )
 
 
+def synchronizer_ic(range_high):
+    """The synchronizer flops as a running pump has them, on each kit flop's slave node and its inverse."""
+    states = {"run_sync_0": 1, "run_sync_1": 1, "ov_sync_0": 0, "ov_sync_1": 0,
+              "range_sync_0": int(range_high), "range_hi": int(range_high)}
+    parts = []
+    for flop, high in states.items():
+        parts.append(f"v(xdut.xsplit.xlogic.x{flop}.a_1108_47#)={'{vdd}' if high else '0'}")
+        parts.append(f"v(xdut.xsplit.xlogic.x{flop}.a_1283_21#)={'0' if high else '{vdd}'}")
+    return ".ic " + " ".join(parts)
+
+
 def bias_nodeset(vdd):
     """Start the bias core from its running operating point, not its zero-current one."""
     return f".nodeset v(xdut.xsplit.xbias.pgate)={vdd - 1.05:.3f} v(xdut.xsplit.xbias.ngate)=0.59"

@@ -29,9 +29,9 @@ xov vov vref en ib_ov ov vdd_ov vss ov_comp
 xcfly1 ctop1 cbot1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 xcfly2 ctop2 cbot2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
-* edge-kick capacitors, 0.72 pF
-xkick1_cap cbot1_d kick1 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
-xkick2_cap cbot2_d kick2 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
+* edge-kick capacitors, 0.9 pF: the drawn core adds about 1.2 pF to each bottom plate
+xkick1_cap cbot1_d kick1 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xkick2_cap cbot2_d kick2 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * output capacitor, 220 units (400 pF)
 xcout vout_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=220
@@ -57,10 +57,7 @@ rout vout_d vout 1
 rcap vout vout_cap 0.5
 cbot1_sub cbot1 vss 0.4p
 cbot2_sub cbot2 vss 0.4p
-ctop1_wire ctop1 vss 0.1p
-ctop2_wire ctop2 vss 0.1p
 cvout_wire vout vss 0.5p
-cvctrl_wire vctrl vss 30f
 cvfb_wire vfb vss 10f
 cphi1_wire phi1 vss 20f
 cphi2_wire phi2 vss 20f

@@ -74,8 +74,9 @@ xhold2 cbot2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * edge kick
 * A starved edge alone leaves both top plates clamped by the switches they gate, and the
 * cross-coupled pair then passes the driver current backwards. Each plate is kicked
-* 0.85 V at its phase edge through 0.72 pF, which is past the midpoint of the top-plate
-* swing and short of the 1.11 V free swing at ff, so the kick moves no charge to vout.
+* 0.7 to 0.9 V at its phase edge through a 0.9 pF MIM at the top level, which is past
+* the midpoint of the top-plate swing and short of the 1.11 V free swing at ff, so the
+* kick moves no charge to vout.
 xkick1_p kick1 up1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick1_n kick1 down1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xkick2_p kick2 up2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -14,6 +14,9 @@ import sys
 
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
+# a cell named after the net it drives, so a testbench can reach its inner nodes
+OUTPUT_PINS = ("Q", "X", "Y")
+
 # drain and source length of a cell transistor, for its junction areas
 DIFFUSION_UM = 0.29
 
@@ -137,7 +140,9 @@ def write_spice(design, top, library):
         extra = set(connections) - set(cell_ports)
         if extra:
             raise NetlistError(f"{instance} connects pins {sorted(extra)} that {kind} lacks")
-        out.append(f"xcell{len(out)} {' '.join(nodes)} {kind}")
+        outputs = [bit_node(connections[pin][0], names) for pin in OUTPUT_PINS if pin in connections]
+        label = outputs[0] if len(outputs) == 1 else f"cell{len(out)}"
+        out.append(f"x{label} {' '.join(nodes)} {kind}")
         if kind not in used:
             used.append(kind)
     out.append(f".ends {top}")
