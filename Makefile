@@ -43,6 +43,19 @@ folded: gds
 	signoff extract signoff/pump_core.toml pump_core
 	$(PYTHON) flow/fold_extracted.py build/extracted/pump_core.spice -o $(FOLDED)
 
+# outside CI: the blocks' shortest benches and both function benches at the
+# crossings of the specification's ranges, and a power-up from zero supply
+CROSSINGS := ss_high_supply,ff_low_supply,tt_passives_high,tt_passives_low
+
+.PHONY: crossings cold
+crossings: logic folded
+	signoff sim crossings/patina_pump_crossings.toml bias_start ota_ac ov_trip divider_dc func_high func_low \
+	  --corner $(CROSSINGS) -j 8 --out build/crossings/patina_pump
+	signoff sim crossings/pump_core_crossings.toml pump_core_kick --corner $(CROSSINGS) --out build/crossings/pump_core
+
+cold: logic folded
+	signoff sim crossings/patina_pump_crossings.toml startup_cold --corner slow --out build/cold
+
 tables:
 	$(PYTHON) model/sizing_tables.py -o build/tables
 

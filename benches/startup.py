@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """startup: enable into a 15 kohm load (200 uA at 3.00 V) from the disabled state,
-or (with 'reenable') disable a pump that regulates and enable it again.
+or (with 'reenable') disable a pump that regulates and enable it again, or (with
+'cold') ramp the supply from 0 V with EN following it.
 
 Junction and stress figures cover every MOSFET of every block, the kit cells
 of the control logic included.
@@ -19,6 +20,9 @@ STOP = 24e-6
 DISABLE = 2e-6
 REENABLE = 3e-6
 WINDOW = 2e-6
+# cold: supply and EN ramp together from 0 V over RAMP
+RAMP = 5e-6
+COLD_STOP = 30e-6
 BAND = 0.030
 BENCH_NODES = ["vdd", "0", "vout", "vref", "clk", "en", "range", "trim0", "trim1", "trim2", "trim3"]
 
@@ -27,23 +31,28 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def deck(header, cells, devices, reenable, vdd):
+def deck(header, cells, devices, mode, vdd):
     pairs = netlist.junctions(devices)
-    if reenable:
+    supply = None
+    if mode == "reenable":
         enable = f"pwl(0 {{vdd}} {DISABLE:.4g} {{vdd}} {DISABLE + 1e-9:.4g} 0 {REENABLE:.4g} 0 {REENABLE + 1e-9:.4g} {{vdd}})"
+    elif mode == "cold":
+        enable = supply = f"pwl(0 0 {RAMP:.4g} {{vdd}})"
     else:
         enable = f"pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
+    stop = COLD_STOP if mode == "cold" else STOP
+    titles = {"reenable": "re-enabled", "cold": "from a supply ramp", "enable": "from enable"}
     lines = [
-        f"* startup: whole pump {'re-enabled' if reenable else 'from enable'}, 15 kohm load",
+        f"* startup: whole pump {titles[mode]}, 15 kohm load",
         header,
         f".include {cells}",
-        whole.harness(20e6, True, 8, "rload vout 0 15k", enable=enable),
+        whole.harness(20e6, True, 8, "rload vout 0 15k", enable=enable, supply=supply),
     ]
-    if reenable:
+    if mode == "reenable":
         lines.append(whole.regulation_ic(vdd))
         lines.append(whole.synchronizer_ic(True))
     lines += [
-        f".tran 1n {STOP:.4g}",
+        f".tran 1n {stop:.4g}",
         ".control",
         "save v(vout) " + " ".join(voltage(node) for node in netlist.nodes_of(devices)),
         *whole.logic_lines(),
@@ -75,10 +84,10 @@ def parse_maxima(output, kind, count):
 
 
 def main(argv):
-    reenable = argv == ["reenable"]
-    if argv not in ([], ["reenable"]):
-        print("usage: startup.py [reenable]", file=sys.stderr)
+    if argv not in ([], ["reenable"], ["cold"]):
+        print("usage: startup.py [reenable|cold]", file=sys.stderr)
         return 2
+    mode = argv[0] if argv else "enable"
     try:
         header, cells, folder, supply = whole.environment()
         text = netlist.read_with_includes(cells)
@@ -86,7 +95,7 @@ def main(argv):
         devices = netlist.flatten(netlist.read_subcircuits(text), "patina_pump", "xdut", BENCH_NODES)
         if not devices:
             raise whole.SimulationError("no devices found in the pump")
-        text, pairs = deck(header, cells, devices, reenable, supply)
+        text, pairs = deck(header, cells, devices, mode, supply)
         output = whole.run_deck(folder, "startup", text)
 
         forward = parse_maxima(output, "junction", len(pairs))
@@ -97,10 +106,11 @@ def main(argv):
 
         data = measure.read_wrdata(os.path.join(folder, "vout.txt"), ["v(vout)"])
         time, vout = data["time"], data["v(vout)"]
-        final = measure.mean(time, vout, STOP - WINDOW, STOP)
-        enabled = REENABLE if reenable else ENABLE
+        stop = COLD_STOP if mode == "cold" else STOP
+        final = measure.mean(time, vout, stop - WINDOW, stop)
+        enabled = {"reenable": REENABLE, "cold": 0.0, "enable": ENABLE}[mode]
         settle = measure.settle_time(time, vout, enabled, final, BAND)
-        overshoot = measure.overshoot(time, vout, enabled, STOP, final)
+        overshoot = measure.overshoot(time, vout, enabled, stop, final)
         upsets = whole.logic_upsets(folder, supply)
     except (whole.SimulationError, measure.MeasureError, netlist.NetlistError, OSError) as error:
         print(f"startup: {error}", file=sys.stderr)

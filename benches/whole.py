@@ -89,20 +89,29 @@ def code_pins(code):
     return ["high" if code >> bit & 1 else "low" for bit in range(4)]
 
 
-def harness(frequency, range_high, code, load, enable=None):
+def harness(frequency, range_high, code, load, enable=None, supply=None):
     """Testbench lines around one patina_pump instance."""
     trims = code_pins(code)
     enable_source = enable or "{vdd}"
     lines = [
         f".include {ROOT}/blocks/patina_pump.spice",
         "xdut vdd 0 vout vref clk en range trim0 trim1 trim2 trim3 patina_pump",
-        "vsupply vdd_s 0 {vdd}",
+        f"vsupply vdd_s 0 {supply or '{vdd}'}",
         "rsupply vdd_s vdd 0.1",
-        clock_source(frequency),
+    ]
+    if supply:
+        # the pins come from circuits on the same rail, so they rise with it
+        lines += [
+            clock_source(frequency).replace("vclk clk_s", "vclk clk_u"),
+            "bclk clk_s 0 v=v(clk_u)*v(vdd_s)/{vdd}",
+            "bref vref_s 0 v=1.2*v(vdd_s)/{vdd}",
+            "ehigh high 0 vdd_s 0 1",
+        ]
+    else:
+        lines += [clock_source(frequency), "vref vref_s 0 1.2", "vhigh high 0 {vdd}"]
+    lines += [
         "rclk clk_s clk 50",
-        "vref vref_s 0 1.2",
         "rref vref_s vref 10k",
-        "vhigh high 0 {vdd}",
         "vlow low 0 0",
         f"ven en_s 0 {enable_source}",
         "ren en_s en 1k",

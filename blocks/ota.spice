@@ -99,7 +99,10 @@ xbuffer_null buffer_stage1 buffer_comp vss sky130_fd_pr__res_high_po w=0.69 l=35
 * buffer held low while its pair carries no current
 * a small bleed on the diode side pushes buffer_stage1 up when the pair is off,
 * at the cost of about 1 mV of offset that the trim removes
-xbuffer_bleed buffer_mirror ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two l=10 devices in series rather than one l=20: the kit's l=20 bin fails to
+* evaluate at zero drain voltage at ss, which stopped a power-up from zero supply
+xbuffer_bleed buffer_mirror ib bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuffer_bleed_tail bleed_mid ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuffer_off buffer_stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuffer_reset vref_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

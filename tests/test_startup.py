@@ -21,7 +21,7 @@ def test_parse_maxima_missing_result_fails():
 
 
 def test_deck_checks_every_terminal_pair():
-    text, pairs = startup.deck("* header", "cells.spice", DEVICES, reenable=False, vdd=1.8)
+    text, pairs = startup.deck("* header", "cells.spice", DEVICES, "enable", vdd=1.8)
     # xout1 has four distinct nodes (six pairs), xhold1 three (three pairs)
     assert text.count('echo "stress 0 ') == 6
     assert text.count('echo "stress 1 ') == 3
@@ -33,8 +33,17 @@ def test_deck_checks_every_terminal_pair():
 
 
 def test_reenable_deck_starts_in_regulation():
-    text, _ = startup.deck("* header", "cells.spice", DEVICES, reenable=True, vdd=1.71)
+    text, _ = startup.deck("* header", "cells.spice", DEVICES, "reenable", vdd=1.71)
     assert "vctrl)=0.539" in text
+
+
+def test_cold_deck_ramps_supply_and_enable_together():
+    text, _ = startup.deck("* header", "cells.spice", DEVICES, "cold", vdd=1.71)
+    ramp = f"pwl(0 0 {startup.RAMP:.4g} {{vdd}})"
+    assert f"vsupply vdd_s 0 {ramp}" in text
+    assert f"ven en_s 0 {ramp}" in text
+    assert f".tran 1n {startup.COLD_STOP:.4g}" in text
+    assert ".ic" not in text
 
 
 def run_startup(tmp_path, monkeypatch, output):
