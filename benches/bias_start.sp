@@ -27,8 +27,13 @@ cbias_ok bias_ok 0 5f
 
 .tran 0.5n 6u
 .control
+* every node of the block, for the junction and stress scan
+save v(bias_ok) v(en) v(ib_ota) v(ib_ov) v(vdd) v(xdut.degen) v(xdut.en_b) v(xdut.fresh) v(xdut.fresh_b) v(xdut.fresh_stack) v(xdut.kick_mid) v(xdut.kick_on) v(xdut.ngate) v(xdut.ngate_drain) v(xdut.pgate) v(xdut.ref_top) v(xdut.sense_mid) v(xdut.stale) v(xdut.starved) v(xdut.starved_b)
 save i(vmeter_ota) i(vmeter_ov) v(bias_ok) v(en)
 run
+set wr_singlescale
+set wr_vecnames
+wrdata nodes.txt v(bias_ok) v(en) v(ib_ota) v(ib_ov) v(vdd) v(xdut.degen) v(xdut.en_b) v(xdut.fresh) v(xdut.fresh_b) v(xdut.fresh_stack) v(xdut.kick_mid) v(xdut.kick_on) v(xdut.ngate) v(xdut.ngate_drain) v(xdut.pgate) v(xdut.ref_top) v(xdut.sense_mid) v(xdut.stale) v(xdut.starved) v(xdut.starved_b)
 set wr_singlescale
 set wr_vecnames
 let ib_ota = i(vmeter_ota)

@@ -28,7 +28,8 @@ def logical_lines(text):
     """Join continuation lines and drop comments."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
+        # ';' and a '$' after a blank start an inline comment, as in ngspice
+        line = re.split(r";|\s\$(?=\s|$)", raw)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):

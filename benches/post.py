@@ -11,10 +11,14 @@ import sys
 import numpy as np
 
 import measure
+import netlist
 from measure import MeasureError
 
 VREF = 1.2
 VOUT_TEST = 3.0
+# the bias benches place the block as xdut with these nodes on its ports
+BIAS_PORTS = ["en", "ib_ota", "ib_ov", "bias_ok", "vdd_bias", "0"]
+BIAS_START_PORTS = ["en", "ib_ota", "ib_ov", "bias_ok", "vdd", "0"]
 
 
 def supply_voltage():
@@ -98,7 +102,61 @@ def bias_start(folder):
     figures["settle_us"] = settle * 1e6
     figures["bias_ok_us"] = ready * 1e6
     figures["bias_ok_margin_us"] = (ready - settle) * 1e6
+    figures.update(bias_scan(folder, ports=BIAS_START_PORTS))
     return figures
+
+
+def block_scan(folder, schematic, cell, ports, skip=()):
+    """Largest forward voltage on a bulk junction and largest terminal voltage
+    against the rating, over every MOSFET of one block, from nodes.txt.
+
+    skip holds (start, stop) windows that the scan leaves out.
+    """
+    try:
+        subcircuits = netlist.read_subcircuits(netlist.read_with_includes(schematic))
+        devices = netlist.flatten(subcircuits, cell, "xdut", ports)
+    except netlist.NetlistError as error:
+        raise MeasureError(str(error)) from error
+    if not devices:
+        raise MeasureError(f"no devices in {cell}")
+    data = measure.read_wrdata(os.path.join(folder, "nodes.txt"))
+    time = data["time"]
+    kept = np.ones(time.shape, dtype=bool)
+    for start, stop in skip:
+        kept &= (time < start) | (time > stop)
+
+    def wave(node):
+        if node == "0":
+            return np.zeros(int(kept.sum()))
+        column = f"v({node})"
+        if column not in data:
+            raise MeasureError(f"nodes.txt has no column {column}")
+        return data[column][kept]
+
+    forward = {pair: float(np.max(wave(pair[0]) - wave(pair[1]))) for pair in netlist.junctions(devices)}
+    stress = {}
+    for path, nodes, rating in netlist.stress_list(devices):
+        terminals = sorted(set(nodes))
+        across = max(float(np.max(np.abs(wave(first) - wave(second))))
+                     for index, first in enumerate(terminals) for second in terminals[index + 1:])
+        stress[path] = across / rating
+    junction = max(forward, key=forward.get)
+    device = max(stress, key=stress.get)
+    print(f"worst junction: {junction[0]} to {junction[1]}, worst stress: {device}")
+    return {"junction_fwd_v": forward[junction], "stress_ratio": stress[device]}
+
+
+def bias_scan(folder, skip=(), ports=BIAS_PORTS):
+    return block_scan(folder, os.path.join("blocks", "bias.spice"), "bias", ports, skip)
+
+
+def bias_zero(folder):
+    """Scan of bias_zero, without the window in which the bench forces the core to zero."""
+    return bias_scan(folder, skip=[(3e-6, 4.2e-6)])
+
+
+def bias_dip(folder):
+    return bias_scan(folder)
 
 
 def disabled(folder):
@@ -244,6 +302,8 @@ BENCHES = {
     "func_low": func_low,
     "disabled": disabled,
     "bias_start": bias_start,
+    "bias_zero": bias_zero,
+    "bias_dip": bias_dip,
     "ota_ac": ota_ac,
     "ov_trip": ov_trip,
     "divider_dc": divider_dc,

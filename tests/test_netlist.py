@@ -85,3 +85,18 @@ def test_includes_are_read(tmp_path):
     assert devices == [("xdut.xi.x1", "sky130_fd_pr__nfet_01v8", ["a", "a", "0", "0"])]
     with pytest.raises(NetlistError):
         netlist.read_with_includes(str(tmp_path / "missing.spice"))
+
+
+def test_inline_comments_are_dropped():
+    text = """.subckt cell a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ sized for the gate
+xr y a vss sky130_fd_pr__res_high_po w=1 l=10 ; load on y
+.ends
+"""
+    devices = netlist.flatten(netlist.read_subcircuits(text), "cell", "xdut", ["in", "out", "vdd", "0"])
+    assert devices == [("xdut.xn", "sky130_fd_pr__nfet_01v8", ["out", "in", "0", "0"])]
+
+
+def test_dollar_inside_a_word_is_kept():
+    lines = netlist.logical_lines("xa n$1 b c\n")
+    assert lines == ["xa n$1 b c"]
