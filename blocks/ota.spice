@@ -49,39 +49,61 @@ xsense_off sense en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xpull_up out sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds vctrl within 0.2 V of vdd against the 12 uA sink
 
 * vctrl clamp
-* a driver segment scaled to one eighth feeds the knee resistor, and above
-* about 0.5 V the knee diode pulls stage1 down so vctrl stops falling
-* the knee is a resistor rather than a current so the clamp current follows
-* vgs/r, which stays within 10 percent over the corners
+* An eighth of a driver segment feeds the knee, a resistor beside a diode, so the
+* diode conducts above a vgs/r threshold that tracks the starving device over the
+* corners. A copy of the diode current is rectified against an offset from ib, so
+* the pull on stage1 stays at zero up to the knee and then rises linearly.
 xclamp_starve clamp_mid out vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xclamp_switch knee vss clamp_mid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xknee_res knee vss vss sky130_fd_pr__res_high_po w=0.69 l=128 $ 60 kohm, clamp at 81 to 100 uA a segment, twice full load
+xknee_res knee vss vss sky130_fd_pr__res_high_po w=0.69 l=220 $ 104 kohm, pull starts near 80 uA a segment
 xknee_diode knee knee vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclamp_low stage1 knee vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclamp_high clamp_drain knee vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ gain 4 in all, loop below p2
+xknee_copy clamp_sum knee vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* rectifier
+xsum_diode clamp_sum clamp_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=0.35 for speed, l=0.15 leaks at the drain
+xsum_out clamp_gate clamp_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_offset clamp_gate ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, over three times the diode current at full load
+* The resistor keeps the clamp_gate pole above about 80 MHz just past the
+* threshold, where the diode alone carries almost nothing. Narrow for low
+* capacitance.
+xclamp_res clamp_gate vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
+
+* pull, 0.5/0.15 units: four in the diode, one low, eight in the high range
+xclamp_diode clamp_gate clamp_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xclamp_low stage1 clamp_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xclamp_high clamp_drain clamp_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=7 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ gain 2 in all, loop crossing near the main loop's
 xclamp_select stage1 high clamp_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ota_amp
 
 
-.subckt ota vref vfb en range_hi ib vctrl vdd vss
+.subckt ota vref vfb en bias_ok range_hi ib vctrl vdd vss
 
-* enable and range decode
-xen_inv_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xen_inv_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* run decode
+* The amplifier, the follower and the soft start run only while both EN and
+* bias_ok are high, so a bias that recovers after a supply dip restarts from
+* a discharged soft start with vctrl held at VDD.
+xrun_nand_pa run_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrun_nand_pb run_b bias_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrun_nand_na run_b en run_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrun_nand_nb run_stack bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrun_inv_p run run_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrun_inv_n run run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* range decode
 xhigh_nand_pa high_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhigh_nand_pb high_b range_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhigh_nand_na high_b en high_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhigh_nand_nb high_stack range_hi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * soft start
-xref_switch vref en_b vref_in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_switch vref run_b vref_in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsoft_r1 vref_in soft_a vss sky130_fd_pr__res_high_po w=0.69 l=142
 xsoft_r2 soft_a soft_b vss sky130_fd_pr__res_high_po w=0.69 l=142
 xsoft_r3 soft_b soft_c vss sky130_fd_pr__res_high_po w=0.69 l=142
 xsoft_r4 soft_c vref_ss vss sky130_fd_pr__res_high_po w=0.69 l=142
 xsoft_cap vref_ss vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF, 2.8 us with 270 kohm and the 10 kohm source
-xsoft_reset vref_ss en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsoft_reset vref_ss run_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference buffer, two-stage follower
 * the pi network returns the charge of ci through rin, so rin is driven from
@@ -99,9 +121,12 @@ xbuffer_null buffer_stage1 buffer_comp vss sky130_fd_pr__res_high_po w=0.69 l=35
 * buffer held low while its pair carries no current
 * a small bleed on the diode side pushes buffer_stage1 up when the pair is off,
 * at the cost of about 1 mV of offset that the trim removes
-xbuffer_bleed buffer_mirror ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbuffer_off buffer_stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbuffer_reset vref_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two l=10 devices in series rather than one l=20: the kit's l=20 bin fails to
+* evaluate at zero drain voltage at ss, which stopped a power-up from zero supply
+xbuffer_bleed buffer_mirror ib bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuffer_bleed_tail bleed_mid ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuffer_off buffer_stage1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuffer_reset vref_buf run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pi network, 33.5 kohm units, kp = 1 + 5/3
 xrin1 vref_buf rin_a vss sky130_fd_pr__res_high_po w=0.69 l=70
@@ -133,6 +158,6 @@ xrz_low7 rz_l6 pi_mid vss sky130_fd_pr__res_high_po w=0.69 l=354.5
 xrz_short rz_e high_b pi_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplifier, vfb on the non-inverting input
-xamp vfb inn vctrl range_hi ib en vdd vss ota_amp
+xamp vfb inn vctrl range_hi ib run vdd vss ota_amp
 
 .ends ota

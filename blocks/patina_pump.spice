@@ -19,7 +19,7 @@ xcore phi1 phi2 range_hi en vctrl kick1 kick2 cbot1_d ctop1_d cbot2_d ctop2_d pw
 
 * regulation
 xbias en ib_ota ib_ov bias_ok vdd_bias vss bias
-xota vref vfb en range_hi ib_ota vctrl vdd_ota vss ota
+xota vref vfb en bias_ok range_hi ib_ota vctrl vdd_ota vss ota
 xdivider vout trim0 trim1 trim2 trim3 vfb vov vdd_divider vss divider
 xov vov vref en ib_ov ov vdd_ov vss ov_comp
 
