@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """startup: enable into a 15 kohm load (200 uA at 3.00 V) from the disabled state,
 or (with 'reenable') disable a pump that regulates and enable it again, or (with
-'cold') ramp the supply from 0 V with EN following it.
+'cold') ramp the supply from 0 V with EN following it, or (with 'zero') hold EN
+high from the start with the bias core at zero current, or (with 'dip') take the
+supply of a regulating pump down to 0.5 V for 1 us with EN following it.
 
 Junction and stress figures cover every MOSFET of every block, the kit cells
 of the control logic included.
@@ -23,6 +25,10 @@ WINDOW = 2e-6
 # cold: supply and EN ramp together from 0 V over RAMP
 RAMP = 5e-6
 COLD_STOP = 30e-6
+# dip: the supply falls to DIP_LEVEL from DIP_START for 1 us, 10 ns edges
+DIP_START = 2e-6
+DIP_END = 3.02e-6
+DIP_LEVEL = 0.5
 BAND = 0.030
 BENCH_NODES = ["vdd", "0", "vout", "vref", "clk", "en", "range", "trim0", "trim1", "trim2", "trim3"]
 
@@ -38,19 +44,28 @@ def deck(header, cells, devices, mode, vdd):
         enable = f"pwl(0 {{vdd}} {DISABLE:.4g} {{vdd}} {DISABLE + 1e-9:.4g} 0 {REENABLE:.4g} 0 {REENABLE + 1e-9:.4g} {{vdd}})"
     elif mode == "cold":
         enable = supply = f"pwl(0 0 {RAMP:.4g} {{vdd}})"
+    elif mode == "dip":
+        enable = supply = (f"pwl(0 {{vdd}} {DIP_START:.4g} {{vdd}} {DIP_START + 10e-9:.4g} {DIP_LEVEL}"
+                           f" {DIP_END - 10e-9:.4g} {DIP_LEVEL} {DIP_END:.4g} {{vdd}})")
+    elif mode == "zero":
+        enable = "{vdd}"
     else:
         enable = f"pwl(0 0 {ENABLE:.4g} 0 {ENABLE + 1e-9:.4g} {{vdd}})"
     stop = COLD_STOP if mode == "cold" else STOP
-    titles = {"reenable": "re-enabled", "cold": "from a supply ramp", "enable": "from enable"}
+    titles = {"reenable": "re-enabled", "cold": "from a supply ramp", "enable": "from enable",
+              "zero": "with EN high and the bias core at zero current", "dip": "through a supply dip to 0.5 V"}
     lines = [
         f"* startup: whole pump {titles[mode]}, 15 kohm load",
         header,
         f".include {cells}",
         whole.harness(20e6, True, 8, "rload vout 0 15k", enable=enable, supply=supply),
     ]
-    if mode == "reenable":
+    if mode in ("reenable", "dip"):
         lines.append(whole.regulation_ic(vdd))
         lines.append(whole.synchronizer_ic(True))
+    if mode == "zero":
+        # the operating point is solved with the bias core held at zero current
+        lines.append(".ic v(xdut.xsplit.xbias.pgate)={vdd} v(xdut.xsplit.xbias.ngate)=0")
     lines += [
         f".tran 1n {stop:.4g}",
         ".control",
@@ -84,8 +99,8 @@ def parse_maxima(output, kind, count):
 
 
 def main(argv):
-    if argv not in ([], ["reenable"], ["cold"]):
-        print("usage: startup.py [reenable|cold]", file=sys.stderr)
+    if argv not in ([], ["reenable"], ["cold"], ["zero"], ["dip"]):
+        print("usage: startup.py [reenable|cold|zero|dip]", file=sys.stderr)
         return 2
     mode = argv[0] if argv else "enable"
     try:
@@ -108,7 +123,7 @@ def main(argv):
         time, vout = data["time"], data["v(vout)"]
         stop = COLD_STOP if mode == "cold" else STOP
         final = measure.mean(time, vout, stop - WINDOW, stop)
-        enabled = {"reenable": REENABLE, "cold": 0.0, "enable": ENABLE}[mode]
+        enabled = {"reenable": REENABLE, "cold": 0.0, "enable": ENABLE, "zero": 0.0, "dip": DIP_END}[mode]
         settle = measure.settle_time(time, vout, enabled, final, BAND)
         overshoot = measure.overshoot(time, vout, enabled, stop, final)
         upsets = whole.logic_upsets(folder, supply)

@@ -85,6 +85,70 @@ Bias start-up collapsed at the slow corner
    device stopped the simulator with a time step too small. Smaller core
    devices, an L=8 kick and a 0.1 pF hold on the running node fix both.
 
+Clamp took the integrator at full load
+   The knee clamp (a driver segment's copy into a 60 kohm knee with a diode)
+   began to pull on stage1 well below the level at which it limits: at the
+   fast corner it already took more from stage1 at 25 uA a segment than a
+   4 mV input error gives, so vctrl stalled and the low range settled below
+   its window (the second design review, R13). The knee current is now
+   copied and rectified against a 1 uA offset from ib, so the pull stays at
+   zero up to the knee and then rises steeply. ota_ac, rebuilt at the
+   full-load segment current of each corner (vctrl 0.869, 0.541 and 1.183 V),
+   reads a clamp share of at most 0.0021% of the first-stage current there,
+   the half-share point at 1.87 to 1.98 times the full-load segment current,
+   and a DC gain of 50.5 to 61.8 dB, with phase margins of 66.4 to 81.0
+   degrees (ota_ac at tt, slow and fast, schematic OTA).
+
+Bias stayed at zero current while enabled
+   The start-up kick was armed by a 'running' node that only EN low reset,
+   so a bias core that reached its zero-current state with EN high (after a
+   supply dip, say) stayed there, and bias_ok stayed high (R14). A copy of
+   the core current is now compared with a reference that tracks the core
+   ((VDD - Vgs) into 3.3 Mohm); while the copy is below half, 'starved'
+   drives the kick, which pulls pgate and ngate towards the running point
+   together, and pulls bias_ok low at once. bias_ok rises again only after a
+   second copy of the current has cleared the 'stale' node. The OTA and its
+   soft start run only while EN and bias_ok are both high, and pump_ctrl
+   already stops the clock and re-arms on bias_ok. bias_zero (start at zero
+   current with EN high, then forced to zero for 1 us and released) reads
+   bias_ok rising after 0.23 to 0.72 us, falling 179 to 292 ns after the
+   current drops below half, and rising again 0.43 to 0.73 us after release;
+   bias_dip (1 us to 0.5 V) reads bias_ok below 0.15 mV at the end of the dip
+   and back 0.23 to 0.49 us after the supply returns (both at tt, slow and
+   fast, schematic). In the dip, bias_ok and other high nodes sit up to
+   0.44 V above the falling supply for a few ns, since the 10 ns supply edge
+   is faster than the nodes; no row holds the dip's junction figure. The
+   whole pump, once each at slow outside CI (``make rearm``, schematic
+   blocks with the extracted core): started with EN high and the bias core's
+   gates set to zero current, it settles within 30 mV 18.0 us after the
+   start at 2.9915 V (startup_zero); through the dip from a regulating
+   state it is back within 30 mV 15.5 us after the supply returns, at
+   2.9874 V (startup_dip). Both show 0 logic upsets. Their junction figures
+   (0.502 V at ctop1 to nw1, and 0.764 V at cbot2 to VDD while the charged
+   bottom plate sits above the dipped supply) and stress figures (1.52 and
+   1.17, the PI network's xrz_short) are those of the open junction_forward
+   and device_stress rows. Each run took 18 to 19 CPU-minutes.
+
+Power-up from zero supply stopped at its first step
+   A whole-pump run whose supply ramps from 0 V at the slow corner stopped in
+   its operating point, and with uic at its first step, naming the deep
+   n-well's ps2dn stand-in (R25). A 200 ohm series resistance on each
+   substrate diode did not help, and neither did removing the three diodes:
+   every node went to NaN. Removing one block at a time, then one device of
+   the OTA at a time, found the cause in the reference follower's bleed, a
+   w=0.42, l=20 nfet_01v8: alone, that device fails to evaluate at zero drain
+   voltage at ss (at -40 and at 27 C), and passes at tt and ff and at
+   l = 8, 10, 15 and 30. The bleed is now two l=10 devices in series (8 to
+   12% less current than one l=20 at tt). The cold bench also makes the
+   clock, the reference and the tied-high pins rise with the supply, as the
+   circuits driving them would. ``make cold`` (startup_cold at slow, run
+   before the bias and clamp repairs above were merged, schematic blocks
+   with the extracted core) then powers up: within 30 mV 20.0 us after the
+   ramp starts (15 us after the supply is up), 2.9948 V at the end, with the
+   junction at 0.513 V (ctop1 to nw1, the n-well lag still open as
+   junction_forward), a stress ratio of 1.03 and 4 logic upsets while the
+   supply ramps. It took 21 CPU-minutes.
+
 Testbenches
 -----------
 
@@ -106,6 +170,12 @@ False flop upset at the default tolerance
    trim bench at reltol 1e-4 then failed its operating point in a slow-corner
    sample (time step too small at the deep n-well substrate diode), so it
    runs at the default tolerance and the ripple row stays listed as open.
+
+Inline comments read as nodes
+   The netlist reader kept a '$' comment as part of an instance line, so the
+   bias block's scan took the last word of a comment for the device's model
+   and failed. It now drops a '$' after a blank, as ngspice does, and keeps
+   a '$' inside a word.
 
 Loop gain vectors named like functions
    Vectors named mag and ph in an ngspice control block clash with its
@@ -299,14 +369,28 @@ Bias zero-current state at the operating point
    sat high, and the clock never ran. Every run that starts enabled now sets
    the bias core's gates with a node set, so the operating point converges
    to the running state. Start-up from EN is shown by bias_start, startup
-   and reenable. The bias still cannot leave the zero state by itself while
-   EN stays high, for example after a supply dip, which is open.
+   and reenable. The bias could not leave the zero state by itself while
+   EN stayed high; see "Bias stayed at zero current while enabled".
 
 Conditional corner presets broke the kit parameters
    A .if block that picked the vctrl preset by supply made ngspice lose the
    kit's process parameters ("undefined parameter" in the model files), and
    every whole-circuit run stopped. The preset is now a parameter expression
    of the supply, which .ic accepts.
+
+Kick too small on the drawn core
+   The extracted core adds about 1.2 pF of wiring and junction to each
+   bottom plate, which the 0.72 pF kick capacitor had been sized without, so
+   the kick fell short of the top plate's midpoint. The kick capacitors are
+   0.9 pF at the top level, and the step is 0.7 to 0.9 V over the corners
+   (pump_core's kick_step_v row, on the extracted core).
+
+Synchronizers started at zero
+   The operating point of a run that starts in regulation left the kit
+   flops of the run synchronizer at 0, so the clock gate held the clock for
+   the first cycles and the output dipped by about 35 mV at the start of the
+   window. Every run that starts in regulation now sets each synchronizer
+   flop's storage node and its inverse as a running pump has them.
 
 Undershoot of floating stack nodes
    The inner node of a NAND stack, and the node between a driver segment's

@@ -141,16 +141,20 @@ specification.
        harder than a 4 mV error at the full-load segment current, so VOUT
        settles at 2.909 V after a range change.
      - blocker
-     - A clamp with a sharp threshold, taking under 1% of the first-stage
-       current at the full-load segment current.
-     - ota_ac clamp share, range_change_low_output, func_low at fast
+     - A clamp with a sharp threshold: the knee current is copied and
+       rectified against an offset from ib, taking under 1% of the
+       first-stage current at the full-load segment current.
+     - ota_clamp_share_high, ota_clamp_share_low, ota_clamp_ratio rows
+       (ota_ac), range_change_low_output, func_low at fast
    * - R14
      - Bias core at zero current with EN high: bias_ok stays high, the
        comparator reads an over-voltage, and the pump stops for good.
      - serious
      - Level-sensitive start-up, bias_ok from a live comparison of the core
        current, soft start and OTA held while bias_ok is low.
-     - bias_zero block deck, bias_start
+     - bias_zero and bias_dip rows at every corner, bias_start; the whole
+       pump from a zero-current bias with EN high and through a dip at slow,
+       outside CI (make rearm), recorded in the design notes
    * - R15
      - Slow start-up: the output switches' n-wells lag a kicked top plate
        by 0.47 V while VOUT is still low.
@@ -182,8 +186,10 @@ specification.
      - ota_ac holds the OTA at half the full-load segment current, so its
        DC gain reads 21 dB low.
      - major
-     - ota_ac at the full-load vctrl of its corner.
-     - ota_ac gain_high_db, ota_phase_margin rows
+     - ota_ac at the full-load vctrl of its corner, printing the DC gain
+       of both ranges.
+     - ota_ac gain_high_db and gain_low_db, ota_phase_margin and ota_gbw
+       rows
    * - R20
      - The extracted core adds about half again to every whole-circuit run.
      - serious
@@ -217,8 +223,12 @@ specification.
      - A power-up from zero supply at -40 C stops at the deep n-well
        diode.
      - serious
-     - Open, see the pending list.
-     - startup from a supply ramp at slow, outside CI
+     - The cause was not the diode: the reference follower's w=0.42, l=20
+       bleed device fails to evaluate at zero drain voltage at ss. It is two
+       l=10 devices in series, and the cold bench raises the pins with the
+       supply.
+     - startup_cold at slow, outside CI (make cold), recorded in the
+       design notes; the trim bench at reltol 1e-4 at slow is not rerun
 
 
 Rows R13 to R25 come from a review of the first transistor design, which

@@ -46,6 +46,29 @@ def test_cold_deck_ramps_supply_and_enable_together():
     assert ".ic" not in text
 
 
+def test_cold_deck_pins_rise_with_the_supply():
+    text, _ = startup.deck("* header", "cells.spice", DEVICES, "cold", vdd=1.71)
+    assert "bclk clk_s 0 v=v(clk_u)*v(vdd_s)/{vdd}" in text
+    assert "bref vref_s 0 v=1.2*v(vdd_s)/{vdd}" in text
+    assert "ehigh high 0 vdd_s 0 1" in text
+    assert "vhigh" not in text
+
+
+def test_zero_deck_holds_enable_and_starts_the_bias_at_zero():
+    text, _ = startup.deck("* header", "cells.spice", DEVICES, "zero", vdd=1.8)
+    assert "ven en_s 0 {vdd}" in text
+    assert ".ic v(xdut.xsplit.xbias.pgate)={vdd} v(xdut.xsplit.xbias.ngate)=0" in text
+    assert "vctrl)=" not in text
+
+
+def test_dip_deck_starts_in_regulation_and_dips_to_half_a_volt():
+    text, _ = startup.deck("* header", "cells.spice", DEVICES, "dip", vdd=1.71)
+    assert "vctrl)=0.539" in text
+    dip = "pwl(0 {vdd} 2e-06 {vdd} 2.01e-06 0.5 3.01e-06 0.5 3.02e-06 {vdd})"
+    assert f"vsupply vdd_s 0 {dip}" in text
+    assert f"ven en_s 0 {dip}" in text
+
+
 def run_startup(tmp_path, monkeypatch, output):
     import numpy as np
     from test_post import write_logic
