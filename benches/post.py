@@ -147,7 +147,8 @@ def block_scan(folder, schematic, cell, ports, skip=()):
 
 
 def bias_scan(folder, skip=(), ports=BIAS_PORTS):
-    return block_scan(folder, os.path.join("blocks", "bias.spice"), "bias", ports, skip)
+    schematic = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "blocks", "bias.spice")
+    return block_scan(folder, schematic, "bias", ports, skip)
 
 
 def bias_zero(folder):

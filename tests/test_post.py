@@ -81,8 +81,53 @@ def test_ota_ac_two_ranges(folder):
     assert figures["unity_low_mhz"] == pytest.approx(figures["unity_high_mhz"] * 4 / 30, rel=0.02)
 
 
+BIAS_NODES = ["bias_ok", "en", "ib_ota", "ib_ov", "xdut.degen", "xdut.en_b", "xdut.fresh", "xdut.fresh_b",
+              "xdut.fresh_stack", "xdut.kick_mid", "xdut.kick_on", "xdut.ngate", "xdut.ngate_drain", "xdut.pgate",
+              "xdut.ref_top", "xdut.sense_mid", "xdut.stale", "xdut.starved", "xdut.starved_b"]
+
+
+def write_bias_nodes(folder, time, supply="vdd", levels=None):
+    """Every node of the bias block at 0 V and its supply at 1.8 V, unless levels says otherwise."""
+    columns = {"time": time, f"v({supply})": np.full_like(time, 1.8)}
+    for node in BIAS_NODES:
+        columns[f"v({node})"] = np.zeros_like(time)
+    for node, wave in (levels or {}).items():
+        columns[f"v({node})"] = wave
+    write_wave(folder / "nodes.txt", columns)
+
+
+def test_bias_scan_reads_the_worst_drain_above_the_well(folder, capsys):
+    time = np.linspace(0, 6e-6, 601)
+    high, higher = np.full_like(time, 2.0), np.full_like(time, 2.2)
+    for stale, kick_on, worst in ((higher, high, "xdut.stale"), (high, higher, "xdut.kick_on")):
+        write_bias_nodes(folder, time, "vdd_bias", {"xdut.stale": stale, "xdut.kick_on": kick_on})
+        figures = post.bias_dip(str(folder))
+        assert figures["junction_fwd_v"] == pytest.approx(0.4, abs=1e-9)
+        # 2.2 V across a 1.95 V device
+        assert figures["stress_ratio"] == pytest.approx(2.2 / 1.95, rel=1e-9)
+        assert f"worst junction: {worst} to vdd_bias" in capsys.readouterr().out
+
+
+def test_bias_zero_scan_leaves_out_the_forced_window(folder):
+    time = np.linspace(0, 6e-6, 601)
+    inside = np.where((time > 3.2e-6) & (time < 4e-6), 2.5, 0.0)
+    write_bias_nodes(folder, time, "vdd_bias", {"xdut.stale": inside})
+    assert post.bias_zero(str(folder))["junction_fwd_v"] == pytest.approx(0.0, abs=1e-12)
+    outside = np.where((time > 5e-6) & (time < 5.5e-6), 2.1, 0.0)
+    write_bias_nodes(folder, time, "vdd_bias", {"xdut.stale": outside})
+    assert post.bias_zero(str(folder))["junction_fwd_v"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_bias_scan_missing_node_fails(folder):
+    time = np.linspace(0, 6e-6, 61)
+    write_wave(folder / "nodes.txt", {"time": time, "v(vdd_bias)": np.full_like(time, 1.8)})
+    with pytest.raises(MeasureError):
+        post.bias_dip(str(folder))
+
+
 def test_bias_start_settles(folder):
     time = np.linspace(0, 6e-6, 6001)
+    write_bias_nodes(folder, time)
     current = np.where(time < 1e-6, 0.0, 1e-6 * (1 - np.exp(-(time - 1e-6) / 0.2e-6)))
     slower = np.where(time < 1e-6, 0.0, 0.5e-6 * (1 - np.exp(-(time - 1e-6) / 0.3e-6)))
     ok = np.where(time > 1.5e-6, 1.8, 0.0)
