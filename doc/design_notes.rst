@@ -127,7 +127,10 @@ Bias stayed at zero current while enabled
    (0.502 V at ctop1 to nw1, and 0.764 V at cbot2 to VDD while the charged
    bottom plate sits above the dipped supply) and stress figures (1.52 and
    1.17, the PI network's xrz_short) are those of the open junction_forward
-   and device_stress rows. Each run took 18 to 19 CPU-minutes.
+   and device_stress rows. Each run took 18 to 19 CPU-minutes. The same
+   zero state had stopped ov_trip in one fast-corner sample before the
+   repair (the comparator's output high from the start, no trip found);
+   ov_trip at fast now trips at 3.141 to 3.161 V in all four samples.
 
 Power-up from zero supply stopped at its first step
    A whole-pump run whose supply ramps from 0 V at the slow corner stopped in
@@ -400,3 +403,34 @@ Undershoot of floating stack nodes
    check as up to 2.2 V across a 1.8 V device. This is open: it needs a
    keeper or more node capacitance, not a wider switch, since the injected
    charge and the node capacitance both scale with width.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the blocks' shortest benches, func_high and func_low
+at four corners outside the sign-off set: ss with 1.89 V and -40 C, ff with
+1.71 V and 85 C, and tt with the passives high at 1.89 V and 85 C and low at
+1.71 V and -40 C (schematic blocks, extracted core, after the bias and clamp
+repairs). The bias, the comparator, the divider and the core hold:
+bias_start settles in 0.062 to 0.257 us, the trip point is 3.141 to
+3.162 V over four samples a corner, the trim step 9.67 to 9.71 mV with a
+range of at least 70.69 mV, and pump_core_kick steps the plate by 0.692 to
+0.875 V (extracted core alone).
+
+ota_ac misses its full-load point there
+   ota_ac holds vctrl at the full-load value fitted to the supply of the
+   three sign-off corners. At the crossings that value sets a segment
+   current of 0.15 uA (ss, 1.89 V) to 81 uA (tt, passives low) instead of
+   full load, so the clamp sweep finds no half-share point at ss with 1.89 V
+   and ff with 1.71 V, and with the passives skewed the clamp ratio reads
+   2.91 to 3.00 and 1.48 to 1.53 and the high-range unity frequency 25.2 MHz.
+   This is open: the bench needs a full-load point that it finds itself,
+   for example a servo on the segment current, and is listed.
+
+Function runs do not settle at the crossings
+   func_high and func_low start from operating points fitted to the three
+   sign-off corners' supply, and at the crossings their windows drift by
+   2.3 to 46 mV (ss with 1.89 V reads 2.932 V in the high range and 2.850 V
+   in the low range, still moving), so none of their figures counts. This is
+   open and listed: the presets must follow the process as well as the
+   supply, or the runs must be longer.

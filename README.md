@@ -22,57 +22,74 @@ the whole half period. Its main figure is output ripple.
 
 ## Results
 
-Every figure below comes from the schematic (first-cut transistors of every
-block, the kit's standard cells for the control logic, estimated wire loads),
-in `signoff run signoff/patina_pump.toml` as `bash .ci/run` starts it in a
-fresh clone of this revision, which ended in SIGNOFF OPEN. Corners: typical
-(tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C); rows
-with mismatch take four fixed-seed samples at each corner. Nothing is drawn or extracted
-yet, and the model is not built yet.
+Every figure below comes from one sign-off run, `bash .ci/run` in a fresh
+clone of commit 0a6f5b0 with an empty HOME (the run named "sign-off run of
+commit 0a6f5b0" in signoff/pending), which ended in SIGNOFF FAIL on the rows
+marked "not met, listed": they were added to signoff/pending after that
+run, with their figures, and the circuit has not changed since. The blocks
+are simulated from their schematics (first-cut transistors, the kit's
+standard cells for the control logic), and pump_core is drawn by
+layout/pump_core.py and simulated as Magic extracts it, with parallel
+fingers folded, in every whole-circuit run. Corners: typical (tt, 1.8 V,
+27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C); rows with
+mismatch take four fixed-seed samples at each corner. The model is not
+built yet.
 
 | Row | Limit | Typical | Worst over corners and samples | Status |
 |---|---|---|---|---|
-| Output, high range, 200 uA, code 8 | 2.93 to 3.07 V | 2.996 V | 2.993 V (fast) | met |
-| Output, low range, 25 uA, code 8 | 2.93 to 3.07 V | 2.993 V | 2.985 V (fast) | met |
-| Output after trim, high range | 3.000 V +-25 mV | 2.987 to 3.001 V | 2.940 V (slow, sample 3) | 11 of 12 met |
-| Output after trim, low range | 3.000 V +-25 mV | 2.993 to 2.998 V | 2.990 V (fast, sample 2) | met |
-| Untrimmed output (27 C, 1.8 V) | printed | 2.943 to 3.001 V | 2.940 V (fast, sample 3) | stretch |
-| Ripple, 200 uA | at most 25 mV | 2.6 to 6.6 mV | 50.2 mV (fast, sample 3) | 11 of 12 met |
-| Efficiency, 200 uA | at least 55% | 61.6 to 63.2% | 58.2% (fast) | met |
-| Supply current, low range, 25 uA | at most 140 uA | 92.6 to 102.4 uA | | met |
-| Trim step | at most 10 mV | 9.71 mV | 9.71 mV | met |
-| Trim range (smaller side) | at least 70 mV | 70.8 mV | 70.8 mV | met |
-| Load step 20 to 200 uA, deviation | at most 150 mV | 79 mV | 96 mV (fast) | met |
-| Load step, settling to 30 mV | at most 5 us | 3.6 us | 4.7 us (fast) | met |
-| Start-up time to 30 mV | at most 20 us | 16.2 us | 17.2 us (slow) | met |
-| Start-up overshoot | at most 60 mV | 2.1 mV | 2.4 mV (slow) | met |
-| Bulk junction forward voltage | at most 0.3 V | 0.26 V | 0.47 V (slow) | not met |
-| Device stress over rating | at most 1.0 | 1.02 | 1.14 (fast) | not met |
-| OTA phase margin, high range | at least 60 deg | 73 deg | 73 deg (fast) | met |
-| OTA phase margin, low range | at least 60 deg | 79 deg | 73 deg (slow) | met |
-| OTA DC gain at the regulation point, high range | | 60.4 dB | 55.2 dB (fast) | printed |
-| Bias settling to 2% | at most 2 us | 0.09 us | 0.10 us (slow) | met |
-| Over-voltage trip | 3.10 to 3.20 V | 3.135 to 3.159 V | 3.134 V (slow) | met |
-| Disabled supply current, 85 C | at most 1 uA | 0.13 uA | 0.84 uA (fast) | stretch, met |
-| Loop phase margin, output noise, model agreement | | | | model not built |
+| Output, high range, 200 uA, code 8 | 2.93 to 3.07 V | 2.996 V | 2.994 V (fast) | met |
+| Output, low range, 25 uA, code 8 | 2.93 to 3.07 V | 2.993 V | 2.989 V (fast) | met |
+| Output after trim, high range | 3.000 V +-25 mV | | 2.990 V (fast, sample 4); 2.990 to 3.008 V | met |
+| Output after trim, low range | 3.000 V +-25 mV | | 2.973 V (fast, sample 2, window still drifting) | 11 of 12, listed |
+| Untrimmed output (27 C, 1.8 V) | printed | | 2.961 to 3.007 V | printed |
+| Ripple, 200 uA | at most 25 mV | 2.3 mV (func_high) | 7.0 mV (slow, sample 2) | met |
+| Efficiency, 200 uA | at least 55% | 61.3% (func_high) | 56.3% (fast, sample 1) | met |
+| Supply current, low range, 25 uA | at most 140 uA | 96.6 to 106.0 uA | | met |
+| Trim step | at most 10 mV | | 9.71 mV | met |
+| Trim range (smaller side) | at least 70 mV | | 70.77 mV | met |
+| Load step 20 to 200 uA, deviation | at most 150 mV | | 97.9 mV (fast) | met |
+| Load step, settling to 30 mV | at most 5 us | | 3.39 us (fast) | met |
+| Output rise after a 200 to 20 uA release | at most 75 mV | 82.7 mV | 94.0 mV (fast) | not met, listed |
+| Start-up time to 30 mV | at most 20 us | | 17.9 us (slow) | met |
+| Start-up overshoot | at most 60 mV | | 3.0 mV (slow) | met |
+| Bulk junction forward voltage, start-up | at most 0.3 V | 0.313 V | 0.487 V (slow) | not met, listed |
+| Device stress over rating, start-up | at most 1.0 | | 1.52 (slow) | not met, listed |
+| Backward charge per plate edge | at most 0.2 pC | 0.174 pC | 0.2036 pC (fast) | not met, listed |
+| OTA phase margin, high and low range | at least 60 deg | 66.4 deg (tt, high) | 66.4 and 70.4 deg | met |
+| Bias settling to 2% | at most 2 us | | 0.37 us (slow) | met |
+| Over-voltage trip | 3.10 to 3.20 V | | 3.141 to 3.162 V | met |
+| Re-enable after 1 us off: time, overshoot | 20 us, 60 mV | | 15.7 us, 3.4 mV (slow) | met |
+| Re-enable: junction, stress | 0.3 V, 1.0 | | 0.612 V (tt), 1.30 (fast) | not met, listed |
+| Range change at 25 uA, excursion | at most 150 mV | | 140.9 mV (fast) | met |
+| Loop phase margin, model agreement, logic bench and flow | | | | not built, listed |
 
-Rows of the project's own configuration:
+Rows of the project's own configuration, same run: the settled low-range
+output after the range change (2.93 to 3.07 V) reads 2.911 V at fast (not
+met, listed); the window drift of func_high and func_low is at most 0.42 mV
+(at most 1), and of the trim runs up to 4.05 mV (not met, listed); every
+whole-circuit run counts 0 logic upsets. The vctrl clamp takes at most
+0.0021% of the OTA's first-stage current at the full-load segment current
+(at most 1%), and takes half of it at 1.87 to 1.98 times that current; the
+OTA's unity frequency is at least 32.4 MHz high and 4.70 MHz low. The bias
+block, started at zero current with EN high, raises bias_ok within 0.72 us,
+drops it within 292 ns of losing its current and raises it again within
+0.73 us; through a 1 us dip to 0.5 V it drops bias_ok and raises it 0.49 us
+after the supply returns. signoff/pump_core.toml passes drc, lvs and pex on
+the drawn core, with its full-drive output of 3.205 V and output resistance
+of 931 ohm at slow and a kick step of 0.70 to 0.87 V.
 
-| Row | Limit | Typical | Worst | Status |
-|---|---|---|---|---|
-| Backward charge per plate edge, 200 uA | at most 0.2 pC | 0.150 pC | 0.2003 pC (fast) | not met |
-| Output rise after a 200 to 20 uA release | at most 75 mV | 77.3 mV | 87.3 mV (fast) | not met |
-| Over-voltage trips during that release | 0 | 0 | 0 | met |
-| Re-enable after 1 us off: time, overshoot | 20 us, 60 mV | 15.5 us, 2.1 mV | 16.1 us (fast), 2.1 mV (tt) | met |
-| Re-enable: junction, stress | 0.3 V, 1.0 | 0.30 V, 1.03 | 0.34 V, 1.14 (fast) | not met |
-| Range change at 25 uA, excursion | at most 150 mV | 117 mV | 144 mV (fast) | met |
-
-Other figures of the same run at the typical corner, high range, 200 uA: the
-supply current of 528 uA splits into 486 uA for the switch stage, 29.9 uA for
-the OTA, 4.6 uA for the clock generator, 3.1 uA for the bias, 2.5 uA for the
-logic and 2.1 uA for the comparator (the divider draws from VOUT). The top
-plate ends its charging phase 69 mV below VDD. Every row that is not met is
+Other figures of func_high at the typical corner, 200 uA: the supply current
+of 543 uA splits into 500 uA for the switch stage, 30.8 uA for the OTA,
+4.8 uA for the clock generator, 3.4 uA for the bias, 2.5 uA for the logic and
+2.1 uA for the comparator (the divider draws from VOUT). The disabled supply
+current is 0.02 to 0.81 uA over the corners. Every row that is not met is
 listed with its cause in signoff/pending.
+
+Outside CI, once each (recorded in the design notes): a power-up from a
+supply ramp at slow (`make cold`), the whole pump from a zero-current bias
+with EN high and through a supply dip at slow (`make rearm`), and the
+blocks' shortest benches with func_high and func_low at the crossings of the
+specification's ranges (`make crossings`).
 
 ## Pins
 
@@ -105,13 +122,28 @@ ripple, efficiency and the supply current split by block. `bash .ci/run` runs
 procedure, the netlist writer and every measurement script, then
 `signoff run` on each configuration in signoff/.
 
-Run time of one single-threaded run of each bench, read from the file times
-of the same sign-off run (up to eight runs at a time on 8 cores): trim 6.2 to
-8.8 minutes a sample (three transients), startup 5.7 to 6.4, reenable 5.1 to
-6.0, load_step 4.9 to 6.0, func_high 3.0 to 3.7, range_change 2.5 to 3.2,
-func_low 2.1 to 2.4, disabled 0.3, and bias_start, ota_ac, ov_trip and
-divider_dc a few seconds each. The whole sign-off run took 23 minutes on 8
-cores (168 CPU minutes), so a 2-core machine needs about 90 minutes.
+CPU time: the whole of `bash .ci/run` took 356.6 CPU-minutes (21322 s user
+and 74.5 s system, as .ci/run prints them) and 49.7 minutes on 8 cores in
+the sign-off run of commit 0a6f5b0, against a budget of 200 CPU-minutes;
+this is listed in signoff/pending. Minutes of each bench in that run, read
+by `python3 flow/bench_times.py build/signoff/patina_pump/spec` from the
+file times of its run folders (each run is one single-threaded ngspice job,
+eight at a time on 8 cores, so its wall time bounds its CPU time):
+
+| Bench | Runs | Shortest | Longest | Total |
+|---|---|---|---|---|
+| trim | 12 | 11.70 | 13.26 | 149.40 |
+| reenable | 3 | 16.45 | 19.62 | 53.92 |
+| startup | 3 | 14.90 | 20.22 | 52.51 |
+| range_change | 3 | 11.43 | 12.94 | 36.09 |
+| load_step | 3 | 9.45 | 9.98 | 29.00 |
+| func_high | 3 | 3.55 | 3.99 | 11.31 |
+| func_low | 3 | 2.49 | 2.99 | 8.19 |
+| disabled | 3 | 1.22 | 1.61 | 4.22 |
+| ota_ac | 3 | 0.95 | 1.80 | 3.75 |
+| ov_trip | 12 | 0.10 | 0.15 | 1.55 |
+| bias_dip, bias_start, bias_zero | 3 each | 0.10 | 0.14 | 1.09 |
+| divider_dc | 12 | 0.01 | 0.02 | 0.19 |
 
 Other targets: `make tables` sweeps the gm/ID, on-resistance and inverter
 delay tables of the six device types at the three corners into build/tables,
@@ -137,4 +169,6 @@ prints; while any stands there the run ends in SIGNOFF OPEN.
 | flow/ | the Yosys netlist writer |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest |
+| layout/ | pump_core.py, the gdstk script that draws the switch stage (doc/pump_core_layout.png) |
+| crossings/ | configurations with the corners at the crossings of the ranges, run outside CI |
 | doc/ | design review and design notes |
