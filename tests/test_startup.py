@@ -44,10 +44,7 @@ def test_cold_deck_ramps_supply_and_enable_together():
     assert f"ven en_s 0 {ramp}" in text
     assert f".tran 1n {startup.COLD_STOP:.4g}" in text
     assert ".ic" not in text
-
-
-def test_cold_deck_pins_rise_with_the_supply():
-    text, _ = startup.deck("* header", "cells.spice", DEVICES, "cold", vdd=1.71)
+    # the pins rise with the supply
     assert "bclk clk_s 0 v=v(clk_u)*v(vdd_s)/{vdd}" in text
     assert "bref vref_s 0 v=1.2*v(vdd_s)/{vdd}" in text
     assert "ehigh high 0 vdd_s 0 1" in text
