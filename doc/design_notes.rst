@@ -97,7 +97,8 @@ Clamp took the integrator at full load
    reads a clamp share of at most 0.0021% of the first-stage current there,
    the half-share point at 1.87 to 1.98 times the full-load segment current,
    and a DC gain of 50.5 to 61.8 dB, with phase margins of 66.4 to 81.0
-   degrees (ota_ac at tt, slow and fast, schematic OTA).
+   degrees (ota_ac at tt, slow and fast in the sign-off run of commit
+   0a6f5b0, schematic OTA).
 
 Bias stayed at zero current while enabled
    The start-up kick was armed by a 'running' node that only EN low reset,
@@ -115,7 +116,7 @@ Bias stayed at zero current while enabled
    current drops below half, and rising again 0.43 to 0.73 us after release;
    bias_dip (1 us to 0.5 V) reads bias_ok below 0.15 mV at the end of the dip
    and back 0.23 to 0.49 us after the supply returns (both at tt, slow and
-   fast, schematic). In the dip, bias_ok and other high nodes sit up to
+   fast in the sign-off run of commit 0a6f5b0, schematic). In the dip, bias_ok and other high nodes sit up to
    0.44 V above the falling supply for a few ns, since the 10 ns supply edge
    is faster than the nodes; no row holds the dip's junction figure. The
    whole pump, once each at slow outside CI (``make rearm``, schematic
@@ -150,7 +151,9 @@ Power-up from zero supply stopped at its first step
    ramp starts (15 us after the supply is up), 2.9948 V at the end, with the
    junction at 0.513 V (ctop1 to nw1, the n-well lag still open as
    junction_forward), a stress ratio of 1.03 and 4 logic upsets while the
-   supply ramps. It took 21 CPU-minutes.
+   supply ramps. Since that run has logic upsets, its figures show that the
+   netlist powers up and do not count as whole-circuit figures. It took 21
+   CPU-minutes.
 
 Testbenches
 -----------
@@ -385,14 +388,16 @@ Kick too small on the drawn core
    The extracted core adds about 1.2 pF of wiring and junction to each
    bottom plate, which the 0.72 pF kick capacitor had been sized without, so
    the kick fell short of the top plate's midpoint. The kick capacitors are
-   0.9 pF at the top level, and the step is 0.7 to 0.9 V over the corners
-   (pump_core's kick_step_v row, on the extracted core).
+   0.9 pF at the top level, and the step is 0.699 to 0.870 V over the
+   corners (pump_core's kick_step_v row in the sign-off run of commit
+   0a6f5b0, extracted core).
 
 Synchronizers started at zero
    The operating point of a run that starts in regulation left the kit
    flops of the run synchronizer at 0, so the clock gate held the clock for
    the first cycles and the output dipped by about 35 mV at the start of the
-   window. Every run that starts in regulation now sets each synchronizer
+   window (a whole-circuit run of an earlier revision with the extracted
+   core, whose record is not kept). Every run that starts in regulation now sets each synchronizer
    flop's storage node and its inverse as a running pump has them.
 
 Undershoot of floating stack nodes

@@ -22,29 +22,34 @@ the whole half period. Its main figure is output ripple.
 
 ## Results
 
-Every figure below comes from one sign-off run, `bash .ci/run` in a fresh
-clone of commit 0a6f5b0 with an empty HOME (the run named "sign-off run of
-commit 0a6f5b0" in signoff/pending), which ended in SIGNOFF FAIL on the rows
-marked "not met, listed": they were added to signoff/pending after that
-run, with their figures, and the circuit has not changed since. The blocks
+Every figure below comes from the sign-off run of commit 0a6f5b0, `bash
+.ci/run` in a fresh clone with an empty HOME (the run named in
+signoff/pending), which ended in SIGNOFF FAIL on the rows marked "not met,
+listed": they were added to signoff/pending after that run, with their
+figures. The sign-off run of commit 0f3883d, with the same circuit and
+benches, gave the same figures and ended in SIGNOFF OPEN. The blocks
 are simulated from their schematics (first-cut transistors, the kit's
 standard cells for the control logic), and pump_core is drawn by
 layout/pump_core.py and simulated as Magic extracts it, with parallel
 fingers folded, in every whole-circuit run. Corners: typical (tt, 1.8 V,
 27 C), slow (ss, 1.71 V, -40 C) and fast (ff, 1.89 V, 85 C); rows with
 mismatch take four fixed-seed samples at each corner. The model is not
-built yet.
+built yet. The trim bench's rows (output after trim, untrimmed output,
+ripple, efficiency and the low-range supply current) come from runs whose
+windows still drift by up to 4.05 mV (trim_window_drift, listed), so they
+do not count as settled figures until that row is met; they are marked
+"unsettled". Every whole-circuit run counts 0 logic upsets.
 
 | Row | Limit | Typical | Worst over corners and samples | Status |
 |---|---|---|---|---|
 | Output, high range, 200 uA, code 8 | 2.93 to 3.07 V | 2.996 V | 2.994 V (fast) | met |
 | Output, low range, 25 uA, code 8 | 2.93 to 3.07 V | 2.993 V | 2.989 V (fast) | met |
-| Output after trim, high range | 3.000 V +-25 mV | | 2.990 V (fast, sample 4); 2.990 to 3.008 V | met |
-| Output after trim, low range | 3.000 V +-25 mV | | 2.973 V (fast, sample 2, window still drifting) | 11 of 12, listed |
-| Untrimmed output (27 C, 1.8 V) | printed | | 2.961 to 3.007 V | printed |
-| Ripple, 200 uA | at most 25 mV | 2.3 mV (func_high) | 7.0 mV (slow, sample 2) | met |
-| Efficiency, 200 uA | at least 55% | 61.3% (func_high) | 56.3% (fast, sample 1) | met |
-| Supply current, low range, 25 uA | at most 140 uA | 96.6 to 106.0 uA | | met |
+| Output after trim, high range | 3.000 V +-25 mV | | 2.990 V (fast, sample 4); 2.990 to 3.008 V | met, unsettled |
+| Output after trim, low range | 3.000 V +-25 mV | | 2.973 V (fast, sample 2) | 11 of 12, unsettled, listed |
+| Untrimmed output (27 C, 1.8 V) | printed | | 2.961 to 3.007 V | printed, unsettled |
+| Ripple, 200 uA | at most 25 mV | 2.3 mV (func_high) | 7.0 mV (slow, sample 2) | met, unsettled |
+| Efficiency, 200 uA | at least 55% | 61.3% (func_high) | 56.3% (fast, sample 1) | met, unsettled |
+| Supply current, low range, 25 uA | at most 140 uA | 96.6 to 106.0 uA | | met, unsettled |
 | Trim step | at most 10 mV | | 9.71 mV | met |
 | Trim range (smaller side) | at least 70 mV | | 70.77 mV | met |
 | Load step 20 to 200 uA, deviation | at most 150 mV | | 97.9 mV (fast) | met |
@@ -122,28 +127,29 @@ ripple, efficiency and the supply current split by block. `bash .ci/run` runs
 procedure, the netlist writer and every measurement script, then
 `signoff run` on each configuration in signoff/.
 
-CPU time: the whole of `bash .ci/run` took 356.6 CPU-minutes (21322 s user
-and 74.5 s system, as .ci/run prints them) and 49.7 minutes on 8 cores in
-the sign-off run of commit 0a6f5b0, against a budget of 200 CPU-minutes;
-this is listed in signoff/pending. Minutes of each bench in that run, read
-by `python3 flow/bench_times.py build/signoff/patina_pump/spec` from the
-file times of its run folders (each run is one single-threaded ngspice job,
-eight at a time on 8 cores, so its wall time bounds its CPU time):
+CPU time: the whole of `bash .ci/run` took 371.5 CPU-minutes (22216 s user
+and 75 s system, as .ci/run prints them) and 51.5 minutes on 8 cores in the
+sign-off run of commit 0f3883d, the last one (356.6 and 49.7 for commit
+0a6f5b0), against a budget of 200 CPU-minutes; this is listed in
+signoff/pending. Minutes of each bench in the run of commit 0f3883d, read by
+`python3 flow/bench_times.py build/signoff/patina_pump/spec` from the file
+times of its run folders (each run is one single-threaded ngspice job, eight
+at a time on 8 cores, so its wall time bounds its CPU time):
 
 | Bench | Runs | Shortest | Longest | Total |
 |---|---|---|---|---|
-| trim | 12 | 11.70 | 13.26 | 149.40 |
-| reenable | 3 | 16.45 | 19.62 | 53.92 |
-| startup | 3 | 14.90 | 20.22 | 52.51 |
-| range_change | 3 | 11.43 | 12.94 | 36.09 |
-| load_step | 3 | 9.45 | 9.98 | 29.00 |
-| func_high | 3 | 3.55 | 3.99 | 11.31 |
-| func_low | 3 | 2.49 | 2.99 | 8.19 |
-| disabled | 3 | 1.22 | 1.61 | 4.22 |
-| ota_ac | 3 | 0.95 | 1.80 | 3.75 |
-| ov_trip | 12 | 0.10 | 0.15 | 1.55 |
-| bias_dip, bias_start, bias_zero | 3 each | 0.10 | 0.14 | 1.09 |
-| divider_dc | 12 | 0.01 | 0.02 | 0.19 |
+| trim | 12 | 12.52 | 14.41 | 160.82 |
+| startup | 3 | 16.85 | 18.89 | 53.59 |
+| reenable | 3 | 15.95 | 18.83 | 51.30 |
+| range_change | 3 | 11.20 | 12.39 | 35.71 |
+| load_step | 3 | 10.96 | 11.58 | 33.51 |
+| func_high | 3 | 4.67 | 4.91 | 14.31 |
+| func_low | 3 | 2.58 | 3.11 | 8.77 |
+| ota_ac | 3 | 0.83 | 1.70 | 3.43 |
+| disabled | 3 | 1.05 | 1.16 | 3.34 |
+| ov_trip | 12 | 0.10 | 0.13 | 1.37 |
+| bias_zero, bias_dip, bias_start | 3 each | 0.09 | 0.12 | 0.90 |
+| divider_dc | 12 | 0.01 | 0.02 | 0.17 |
 
 Other targets: `make tables` sweeps the gm/ID, on-resistance and inverter
 delay tables of the six device types at the three corners into build/tables,
