@@ -44,11 +44,15 @@ rtrim3 high trim3 1k
 iload vout 0 200u
 
 * start in regulation
-* vctrl and the output at full load of the three corners, fitted to their supply
-.param vctrl_ic = {0.868 + 3.566 * (vdd - 1.8) - 0.94 * (vdd - 1.8) * (vdd - 1.8)}
-.ic v(vout)=2.995 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.1975
-+ v(xdut.xota.inn)=1.1975 v(xdut.xota.pi_mid)=1.1975
-+ v(xdut.ctop1)=1.75 v(xdut.ctop2)=3.05 v(xdut.cbot1)=0 v(xdut.cbot2)=1.3
+.param vctrl_set = {0.868 + 3.566 * (vdd - 1.8) - 0.94 * (vdd - 1.8) * (vdd - 1.8)}
+.param servo=1 vout_set=3.0 buffer_set=1.1975 ctop1_set=1.75 ctop2_set=3.05 cbot1_set=0 cbot2_set=1.3
+.ic v(vout)={vout_set} v(xdut.vctrl)={vctrl_set} v(xdut.xota.vref_ss)=1.2
++ v(xdut.xota.vref_buf)={buffer_set} v(xdut.xota.inn)={buffer_set} v(xdut.xota.pi_mid)={buffer_set}
++ v(xdut.ctop1)={ctop1_set} v(xdut.ctop2)={ctop2_set} v(xdut.cbot1)={cbot1_set} v(xdut.cbot2)={cbot2_set}
+* VOUT and the follower level come from an operating point in which this servo holds VOUT through
+* 10 ohm where the amplifier puts vctrl at its preset; the servo is off in every transient
+* it stays within 0.1 V of 3.0 V, so it cannot hold VOUT at a false balance with the amplifier cut off
+bservo 0 vout i=servo*(3.0 - 0.1*tanh(v(xdut.vctrl) - vctrl_set) - v(vout))/10
 
 * synchronizers as a running pump has them, set on each kit flop's slave node and its inverse
 .ic v(xdut.xlogic.xrun_sync_0.a_1108_47#)={vdd} v(xdut.xlogic.xrun_sync_0.a_1283_21#)=0 v(xdut.xlogic.xrun_sync_1.a_1108_47#)={vdd} v(xdut.xlogic.xrun_sync_1.a_1283_21#)=0
@@ -58,12 +62,32 @@ iload vout 0 200u
 * the bias core has a second, zero-current operating point: start from the running one
 .nodeset v(xdut.xbias.pgate)={vdd - 1.05} v(xdut.xbias.ngate)=0.59
 
-.tran 1n 5u
 .control
+op
+let vout_balance = v(vout)
+let buffer_balance = v(xdut.xota.vref_buf)
+print vout_balance buffer_balance
+alterparam vout_set = $&vout_balance
+alterparam buffer_set = $&buffer_balance
+alterparam servo = 0
+reset
+save v(xdut.vctrl) v(xdut.ctop1) v(xdut.ctop2) v(xdut.cbot1) v(xdut.cbot2)
+tran 1n 1.5u
+meas tran vctrl_found avg v(xdut.vctrl) from=1.25u to=1.5u
+meas tran ctop1_found find v(xdut.ctop1) at=1.5u
+meas tran ctop2_found find v(xdut.ctop2) at=1.5u
+meas tran cbot1_found find v(xdut.cbot1) at=1.5u
+meas tran cbot2_found find v(xdut.cbot2) at=1.5u
+alterparam vctrl_set = $&vctrl_found
+alterparam ctop1_set = $&ctop1_found
+alterparam ctop2_set = $&ctop2_found
+alterparam cbot1_set = $&cbot1_found
+alterparam cbot2_set = $&cbot2_found
+reset
 save v(vout) v(vdd) v(xdut.phi1) v(xdut.ctop1_d) v(xdut.ctop2_d) i(vlogic) i(vclock) i(vcore) i(vcharge1) i(vcharge2) i(vbias) i(vota)
 + i(vdivider) i(vov) i(vswitch1) i(vswitch2)
 + v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
-run
+tran 1n 2.5u
 set wr_singlescale
 set wr_vecnames
 let supply_v = v(vdd)

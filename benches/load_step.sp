@@ -44,11 +44,16 @@ rtrim3 high trim3 1k
 iload vout 0 pwl(0 20u 2u 20u 2.01u 200u 8u 200u 8.01u 20u)
 
 * start in regulation at 20 uA
-* vctrl and the output at 20 uA of the three corners, fitted to their supply
-.param vctrl_ic = {1.044 + 3.797 * (vdd - 1.8) + 1.11 * (vdd - 1.8) * (vdd - 1.8)}
-.ic v(vout)=2.995 v(xdut.vctrl)={vctrl_ic} v(xdut.xota.vref_ss)=1.2 v(xdut.xota.vref_buf)=1.1975
-+ v(xdut.xota.inn)=1.1975 v(xdut.xota.pi_mid)=1.1975
-+ v(xdut.ctop1)=1.8 v(xdut.ctop2)=3.0 v(xdut.cbot1)=0 v(xdut.cbot2)=1.2
+* vctrl at 20 uA of the three corners, fitted to their supply
+.param vctrl_set = {1.044 + 3.797 * (vdd - 1.8) + 1.11 * (vdd - 1.8) * (vdd - 1.8)}
+.param servo=1 vout_set=3.0 buffer_set=1.1975 ctop1_set=1.8 ctop2_set=3.0 cbot1_set=0 cbot2_set=1.2
+.ic v(vout)={vout_set} v(xdut.vctrl)={vctrl_set} v(xdut.xota.vref_ss)=1.2
++ v(xdut.xota.vref_buf)={buffer_set} v(xdut.xota.inn)={buffer_set} v(xdut.xota.pi_mid)={buffer_set}
++ v(xdut.ctop1)={ctop1_set} v(xdut.ctop2)={ctop2_set} v(xdut.cbot1)={cbot1_set} v(xdut.cbot2)={cbot2_set}
+* VOUT and the follower level come from an operating point in which this servo holds VOUT through
+* 10 ohm where the amplifier puts vctrl at its preset; the servo is off in every transient
+* it stays within 0.1 V of 3.0 V, so it cannot hold VOUT at a false balance with the amplifier cut off
+bservo 0 vout i=servo*(3.0 - 0.1*tanh(v(xdut.vctrl) - vctrl_set) - v(vout))/10
 
 * synchronizers as a running pump has them, set on each kit flop's slave node and its inverse
 .ic v(xdut.xlogic.xrun_sync_0.a_1108_47#)={vdd} v(xdut.xlogic.xrun_sync_0.a_1283_21#)=0 v(xdut.xlogic.xrun_sync_1.a_1108_47#)={vdd} v(xdut.xlogic.xrun_sync_1.a_1283_21#)=0
@@ -60,6 +65,14 @@ iload vout 0 pwl(0 20u 2u 20u 2.01u 200u 8u 200u 8.01u 20u)
 
 .tran 1n 13u
 .control
+op
+let vout_balance = v(vout)
+let buffer_balance = v(xdut.xota.vref_buf)
+print vout_balance buffer_balance
+alterparam vout_set = $&vout_balance
+alterparam buffer_set = $&buffer_balance
+alterparam servo = 0
+reset
 save v(vout) v(xdut.ov)
 + v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
 run

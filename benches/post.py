@@ -18,7 +18,6 @@ VREF = 1.2
 VOUT_TEST = 3.0
 # the bias benches place the block as xdut with these nodes on its ports
 BIAS_PORTS = ["en", "ib_ota", "ib_ov", "bias_ok", "vdd_bias", "0"]
-BIAS_START_PORTS = ["en", "ib_ota", "ib_ov", "bias_ok", "vdd", "0"]
 
 
 def supply_voltage():
@@ -102,7 +101,7 @@ def bias_start(folder):
     figures["settle_us"] = settle * 1e6
     figures["bias_ok_us"] = ready * 1e6
     figures["bias_ok_margin_us"] = (ready - settle) * 1e6
-    figures.update(bias_scan(folder, ports=BIAS_START_PORTS))
+    figures.update(bias_scan(folder))
     return figures
 
 
@@ -146,18 +145,101 @@ def block_scan(folder, schematic, cell, ports, skip=()):
     return {"junction_fwd_v": forward[junction], "stress_ratio": stress[device]}
 
 
-def bias_scan(folder, skip=(), ports=BIAS_PORTS):
+def bias_scan(folder, skip=()):
     schematic = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "blocks", "bias.spice")
-    return block_scan(folder, schematic, "bias", ports, skip)
+    return block_scan(folder, schematic, "bias", BIAS_PORTS, skip)
+
+
+def first_time(time, condition, start, stop):
+    """First sample time in [start, stop] at which condition holds."""
+    inside = (time >= start) & (time <= stop) & condition
+    if not np.any(inside):
+        raise MeasureError(f"the condition never holds from {start:.4g} to {stop:.4g} s")
+    return float(time[np.nonzero(inside)[0][0]])
+
+
+def currents_settle(data, start, stop, final_window=0.5e-6):
+    """Time from start until both bias currents stay within 2% of their mean over the last final_window."""
+    time = data["time"]
+    kept = time <= stop
+    settle = 0.0
+    finals = {}
+    for name in ("ota", "ov"):
+        final = measure.mean(time, data[name], stop - final_window, stop)
+        if final <= 0:
+            raise MeasureError(f"the {name} current flows the wrong way or not at all: {final}")
+        settle = max(settle, measure.settle_time(time[kept], data[name][kept], start, final, 0.02 * final))
+        finals[name] = final
+    return settle, finals
 
 
 def bias_zero(folder):
-    """Scan of bias_zero, without the window in which the bench forces the core to zero."""
-    return bias_scan(folder, skip=[(3e-6, 4.2e-6)])
+    """Start from zero current with EN high, the drop of bias_ok while the bench forces zero current
+    again, and the recovery after the release.
+
+    The forced window is read from the bench's force wave: it starts where the force leaves zero, the
+    release where it falls from full, and it ends where it is back at zero.
+    """
+    data = measure.read_wrdata(os.path.join(folder, "bias.txt"), ["ota", "ov", "ok", "idd", "force"])
+    time, ok, force = data["time"], data["ok"], data["force"]
+    half = supply_voltage() / 2
+    if not np.any(force > 0.999):
+        raise MeasureError("the bench never forces the core to zero")
+    forced = time[force > 0]
+    full = time[force > 0.999]
+    begin, release, end = float(forced[0]), float(full[-1]), float(forced[-1])
+
+    start_settle, start = currents_settle(data, 0.0, float(time[time < begin][-1]))
+    start_ok = first_time(time, ok > half, 0.0, begin)
+    drop_current = first_time(time, data["ota"] < 0.5 * start["ota"], begin, release)
+    drop_ok = first_time(time, ok < half, begin, release) - drop_current
+    recover_settle, final = currents_settle(data, release, time[-1])
+    recover_ok = first_time(time, ok > half, release, time[-1]) - release
+    figures = {
+        "start_settle_us": start_settle * 1e6,
+        "start_ok_us": start_ok * 1e6,
+        "drop_ok_ns": drop_ok * 1e9,
+        "recover_settle_us": recover_settle * 1e6,
+        "recover_ok_us": recover_ok * 1e6,
+        "ib_ota_ua": final["ota"] * 1e6,
+        "ib_ov_ua": final["ov"] * 1e6,
+        "idd_ua": measure.mean(time, data["idd"], time[-1] - 0.5e-6, time[-1]) * 1e6,
+    }
+    figures.update(bias_scan(folder, skip=[(begin, end)]))
+    return figures
 
 
 def bias_dip(folder):
-    return bias_scan(folder)
+    """bias_ok through a supply dip: low during it, held low just after, and back once the bias is.
+
+    The dip is read from the supply wave: it starts where the supply leaves its nominal value and ends
+    where it starts to rise from its lowest; the supply has returned where it is back at nominal.
+    """
+    data = measure.read_wrdata(os.path.join(folder, "bias.txt"), ["ota", "ov", "ok", "idd", "supply"])
+    time, ok, supply = data["time"], data["ok"], data["supply"]
+    nominal = supply_voltage()
+    lowest = float(supply.min())
+    if lowest > nominal - 0.1:
+        raise MeasureError(f"the supply does not dip (lowest {lowest:.3f} V)")
+    begin = measure.crossing(time, supply, nominal - 1e-3, rising=False)
+    bottom = measure.crossing(time, supply, lowest + 1e-3, rising=True, after=begin)
+    returned = measure.crossing(time, supply, nominal - 1e-3, rising=True, after=bottom)
+
+    fall = first_time(time, ok < lowest / 2, begin, bottom) - begin
+    early = (time >= bottom) & (time <= bottom + 0.1e-6)
+    settle, final = currents_settle(data, returned, time[-1])
+    rise = first_time(time, ok > nominal / 2, returned, time[-1]) - returned
+    figures = {
+        "dip_fall_ns": fall * 1e9,
+        "dip_end_ok_v": float(np.interp(bottom, time, ok)),
+        "return_ok_max_v": float(ok[early].max()),
+        "return_settle_us": settle * 1e6,
+        "return_ok_us": rise * 1e6,
+        "ib_ota_ua": final["ota"] * 1e6,
+        "ib_ov_ua": final["ov"] * 1e6,
+    }
+    figures.update(bias_scan(folder))
+    return figures
 
 
 def disabled(folder):

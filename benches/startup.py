@@ -66,9 +66,10 @@ def deck(header, cells, devices, mode, vdd):
     if mode == "zero":
         # the operating point is solved with the bias core held at zero current
         lines.append(".ic v(xdut.xsplit.xbias.pgate)={vdd} v(xdut.xsplit.xbias.ngate)=0")
+    lines += [f".tran 1n {stop:.4g}", ".control"]
+    if mode in ("reenable", "dip"):
+        lines += whole.balance_lines()
     lines += [
-        f".tran 1n {stop:.4g}",
-        ".control",
         "save v(vout) " + " ".join(voltage(node) for node in netlist.nodes_of(devices)),
         *whole.logic_lines(),
         "wrdata vout.txt v(vout)",
@@ -112,6 +113,8 @@ def main(argv):
             raise whole.SimulationError("no devices found in the pump")
         text, pairs = deck(header, cells, devices, mode, supply)
         output = whole.run_deck(folder, "startup", text)
+        if mode in ("reenable", "dip"):
+            whole.balance(output)
 
         forward = parse_maxima(output, "junction", len(pairs))
         stress = parse_maxima(output, "stress", len(devices))

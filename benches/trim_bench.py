@@ -14,13 +14,13 @@ import whole
 sys.path.insert(0, os.path.join(whole.ROOT, "model"))
 import trim  # noqa: E402
 
-# the untrimmed output can lie 60 mV from its preset, so its run is longer than the trimmed ones
+# each run is made twice (whole.settle_lines): "first" finds the sample's regulation, "stop" is the run read
 UNTRIMMED = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9,
-             "stop": 8e-6, "vout": 2.995}
+             "first": 1.5e-6, "stop": 2.5e-6}
 HIGH = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9,
-        "stop": 5e-6, "vout": 3.0}
+        "first": 1.5e-6, "stop": 2.5e-6}
 LOW = {"frequency": 2.5e6, "range_high": False, "load": "iload vout 0 25u", "current": 25e-6, "step": 4e-9,
-       "stop": 20e-6, "vout": 3.0}
+       "first": 10e-6, "stop": 12e-6}
 
 
 def deck(header, netlist, mode, code, vdd):
@@ -29,12 +29,12 @@ def deck(header, netlist, mode, code, vdd):
         header,
         f".include {netlist}",
         whole.harness(mode["frequency"], mode["range_high"], code, mode["load"]),
-        whole.regulation_ic(vdd, mode["vout"]),
+        whole.regulation_ic(vdd),
         whole.synchronizer_ic(mode["range_high"]),
-        f".tran {mode['step']:.3g} {mode['stop']:.3g}",
         ".control",
-        "save v(vout) i(vsupply) v(vdd)",
-        *whole.logic_lines(),
+        *whole.balance_lines(),
+        *whole.settle_lines(mode["step"], mode["first"], mode["stop"], 1 / mode["frequency"],
+                            ["save v(vout) i(vsupply) v(vdd)"]),
         f"print {whole.MISMATCH_MARKER}",
         "let idd = -i(vsupply)",
         "wrdata wave.txt v(vout) idd v(vdd)",
@@ -46,6 +46,8 @@ def deck(header, netlist, mode, code, vdd):
 
 def run(folder, name, text, mode, vdd):
     output = whole.run_deck(folder, name, text)
+    whole.balance(output)
+    whole.settled_presets(output)
     upsets = whole.logic_upsets(folder, vdd)
     marker = whole.printed_value(output, whole.MISMATCH_MARKER)
     data = measure.read_wrdata(os.path.join(folder, "wave.txt"), ["v(vout)", "idd", "v(vdd)"])

@@ -11,17 +11,94 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-def regulation_ic(vdd, vout=2.995):
-    """Operating point of a pump regulating at full load, as .ic lines."""
-    # full-load vctrl of the three corners, fitted to their supply
+# plate voltages of a pump regulating at full load at the start of a clock period
+PLATES = {"ctop1": 1.75, "ctop2": 3.05, "cbot1": 0.0, "cbot2": 1.3}
+
+
+# The servo's output stays within 0.1 V of 3.0 V, so it cannot hold VOUT at a false balance far off
+# regulation (with the amplifier's input pair cut off and vctrl at its hold level). A steeper slope
+# than 0.1 V/V left the low range's operating point at slow without convergence.
+SERVO = "bservo 0 vout i=servo*(3.0 - 0.1*tanh(v(xdut.xsplit.vctrl) - vctrl_set) - v(vout))/10"
+
+
+def full_load_vctrl(vdd):
+    """Full-load vctrl of the three corners in the high range, fitted to their supply."""
     offset = vdd - 1.8
-    vctrl = round(0.868 + 3.566 * offset - 0.94 * offset ** 2, 3)
-    return (
-        f".ic v(vout)={vout} v(xdut.xsplit.vctrl)={vctrl} v(xdut.xsplit.xota.vref_ss)=1.2 v(xdut.xsplit.xota.vref_buf)=1.1975\n"
-        "+ v(xdut.xsplit.xota.inn)=1.1975 v(xdut.xsplit.xota.pi_mid)=1.1975\n"
-        "+ v(xdut.xsplit.ctop1)=1.75 v(xdut.xsplit.ctop2)=3.05 v(xdut.xsplit.cbot1)=0 v(xdut.xsplit.cbot2)=1.3\n"
-        + bias_nodeset(vdd)
-    )
+    return round(0.868 + 3.566 * offset - 0.94 * offset ** 2, 3)
+
+
+def regulation_ic(vdd, vctrl=None):
+    """Operating point of a pump regulating at full load, as .ic lines and the balance servo.
+
+    VOUT, vctrl, the PI network, the reference follower, the soft start and the plates are set by
+    .ic. VOUT and the follower's level come from balance_lines, the rest from presets.
+    """
+    vctrl = full_load_vctrl(vdd) if vctrl is None else vctrl
+    presets = " ".join(f"{node}_set={value:g}" for node, value in PLATES.items())
+    plates = " ".join(f"v(xdut.xsplit.{node})={{{node}_set}}" for node in PLATES)
+    return "\n".join([
+        f".param servo=1 vctrl_set={vctrl:g} vout_set=3.0 buffer_set=1.1975 {presets}",
+        ".ic v(vout)={vout_set} v(xdut.xsplit.vctrl)={vctrl_set} v(xdut.xsplit.xota.vref_ss)=1.2",
+        "+ v(xdut.xsplit.xota.vref_buf)={buffer_set} v(xdut.xsplit.xota.inn)={buffer_set}"
+        " v(xdut.xsplit.xota.pi_mid)={buffer_set}",
+        f"+ {plates}",
+        SERVO,
+        bias_nodeset(vdd),
+    ])
+
+
+def balance_lines():
+    """Control lines that find the sample's own VOUT and follower level before any transient.
+
+    An operating point (which ignores .ic) is solved with the servo holding VOUT through 10 ohm where
+    the amplifier puts vctrl at its preset, so the output carries the sample's offsets. Its VOUT and
+    follower level become the .ic presets, and the servo is switched off for every transient. With
+    the PI node and the amplifier's input at the follower's level, Ci holds its steady charge.
+    """
+    return ["op",
+            "let vout_balance = v(vout)",
+            "let buffer_balance = v(xdut.xsplit.xota.vref_buf)",
+            "print vout_balance buffer_balance",
+            "alterparam vout_set = $&vout_balance",
+            "alterparam buffer_set = $&buffer_balance",
+            "alterparam servo = 0",
+            "reset"]
+
+
+def balance(output):
+    """VOUT and the follower level that balance_lines found, as ngspice printed them.
+
+    A balance at the servo's bound, or with the follower away from the reference, is an operating
+    point that failed to converge, and fails the run.
+    """
+    found = {name: printed_value(output, f"{name}_balance") for name in ("vout", "buffer")}
+    if abs(found["vout"] - 3.0) > 0.09 or abs(found["buffer"] - 1.2) > 0.03:
+        raise SimulationError(f"false balance: VOUT {found['vout']:.4f} V, follower {found['buffer']:.4f} V")
+    return found
+
+
+def settle_lines(step, first, stop, period, saves):
+    """Control lines of a run made twice from the balanced presets.
+
+    The first run's mean vctrl over its last five periods and its plate voltages at its end, a period
+    boundary, become the presets of the second, so the second starts in the sample's own regulation
+    and its PI network has no charge left to settle. reset drops the save list, so the bench's saves
+    and the logic's are given after it.
+    """
+    if abs(first / period - round(first / period)) > 1e-6:
+        raise ValueError(f"the first run ({first:g} s) is not a whole number of periods")
+    lines = ["save " + " ".join(f"v(xdut.xsplit.{node})" for node in ["vctrl", *PLATES]),
+             f"tran {step:g} {first:g}",
+             f"meas tran vctrl_found avg v(xdut.xsplit.vctrl) from={first - 5 * period:g} to={first:g}"]
+    lines += [f"meas tran {node}_found find v(xdut.xsplit.{node}) at={first:g}" for node in PLATES]
+    lines += [f"alterparam {node}_set = $&{node}_found" for node in ["vctrl", *PLATES]]
+    lines += ["reset", *saves, *logic_lines(f"tran {step:g} {stop:g}")]
+    return lines
+
+
+def settled_presets(output):
+    """The presets the first run of settle_lines found, as ngspice printed them."""
+    return {node: printed_value(output, f"{node}_found") for node in ["vctrl", *PLATES]}
 
 
 def synchronizer_ic(range_high):
@@ -40,11 +117,11 @@ def bias_nodeset(vdd):
     return f".nodeset v(xdut.xsplit.xbias.pgate)={vdd - 1.05:.3f} v(xdut.xsplit.xbias.ngate)=0.59"
 
 
-def logic_lines():
-    """Control lines that save the synchronizers and the clock gate and write them to logic.txt."""
+def logic_lines(run="run"):
+    """Control lines that save the synchronizers and the clock gate, run, and write them to logic.txt."""
     import post
     nodes = " ".join(column.replace("xdut", "xdut.xsplit", 1) for column in post.LOGIC_COLUMNS)
-    return [f"save {nodes}", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata logic.txt {nodes}"]
+    return [f"save {nodes}", run, "set wr_singlescale", "set wr_vecnames", f"wrdata logic.txt {nodes}"]
 
 
 def logic_upsets(folder, vdd):

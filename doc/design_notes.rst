@@ -297,6 +297,48 @@ Shorter runs from fitted operating points
    5 and 20 us. The untrimmed run keeps 8 us, because a mismatch sample can
    sit 60 mV from the preset.
 
+Integrator charge left by the fitted presets
+   The fitted presets set VOUT, vctrl, the follower, the amplifier's
+   input and the PI node to one value per supply, but a mismatch sample
+   regulates up to 30 mV of VOUT and 8 mV of follower level away, and the
+   untrimmed run of the ss process at 27 C and 1.8 V needs a full-load vctrl
+   of 0.79 to 0.81 V against the fit's 0.868 V. The difference sits as
+   charge on Ci, which leaves with a time constant near (Rin + Rz) Ci, 1.7 us
+   in the high range and about eight times that in the low range, so the
+   trim windows drifted by up to 4.05 mV (trim_window_drift, sign-off run of
+   commit 0a6f5b0). Every steady-state run now starts from the sample's
+   own balance. An operating point is solved first with a behavioural
+   servo holding VOUT through 10 ohm where the amplifier puts vctrl at its
+   preset, so VOUT and the follower carry the sample's offsets, and both
+   become the .ic values of VOUT, the follower, the amplifier's input and
+   the PI node, with the servo switched off for every transient. The run is
+   then made twice: the first finds vctrl (its mean over five periods) and
+   the plate voltages at a period boundary, which preset the second.
+   ngspice's alterparam and reset keep the mismatch draw, which the trim
+   bench checks. The untrimmed and trimmed high-range runs are now 1.5 us
+   and 2.5 us, the low-range ones 10 us and 12 us, func_high 1.5 us and
+   2.5 us and func_low 10 us and 12 us.
+
+   Two versions of the servo failed at slow. A current proportional to the
+   vctrl error held two samples at a false balance (VOUT at -99.8 V with
+   the input pair cut off and vctrl at its hold level), so the servo's
+   output is bounded to 3.0 V +-0.1 V. With that bound at a slope of 1 V/V
+   the low-range operating point of one sample did not converge and fell
+   back to the same false state at the bound; at 0.1 V/V it converges. A
+   balance at the bound, or with the follower more than 30 mV from the
+   reference, now fails the run. Holding the plates and the PI node with
+   .ic while the servo also acted gave operating points that did not
+   converge in the transient's own solution, which is why the balance is a
+   separate operating point.
+
+Matrix solver
+   The sparse solver spent 6.8 s factoring in a 1 us func_high run at tt
+   (36.5 s of analysis); KLU took 3.7 s (31.8 s) with the same time points,
+   so every whole-circuit run uses KLU. The device evaluations, about 650
+   BSIM4 transistors, take the remaining two thirds. A charge tolerance of
+   0.1 pC cut the time points by a quarter but was not taken, because it is
+   half of the backward-charge limit.
+
 Switch stage and clock
 ----------------------
 

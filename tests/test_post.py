@@ -86,7 +86,7 @@ BIAS_NODES = ["bias_ok", "en", "ib_ota", "ib_ov", "xdut.degen", "xdut.en_b", "xd
               "xdut.ref_top", "xdut.sense_mid", "xdut.stale", "xdut.starved", "xdut.starved_b"]
 
 
-def write_bias_nodes(folder, time, supply="vdd", levels=None):
+def write_bias_nodes(folder, time, supply="vdd_bias", levels=None):
     """Every node of the bias block at 0 V and its supply at 1.8 V, unless levels says otherwise."""
     columns = {"time": time, f"v({supply})": np.full_like(time, 1.8)}
     for node in BIAS_NODES:
@@ -100,27 +100,115 @@ def test_bias_scan_reads_the_worst_drain_above_the_well(folder, capsys):
     time = np.linspace(0, 6e-6, 601)
     high, higher = np.full_like(time, 2.0), np.full_like(time, 2.2)
     for stale, kick_on, worst in ((higher, high, "xdut.stale"), (high, higher, "xdut.kick_on")):
-        write_bias_nodes(folder, time, "vdd_bias", {"xdut.stale": stale, "xdut.kick_on": kick_on})
-        figures = post.bias_dip(str(folder))
+        write_bias_nodes(folder, time, levels={"xdut.stale": stale, "xdut.kick_on": kick_on})
+        figures = post.bias_scan(str(folder))
         assert figures["junction_fwd_v"] == pytest.approx(0.4, abs=1e-9)
         # 2.2 V across a 1.95 V device
         assert figures["stress_ratio"] == pytest.approx(2.2 / 1.95, rel=1e-9)
         assert f"worst junction: {worst} to vdd_bias" in capsys.readouterr().out
 
 
-def test_bias_zero_scan_leaves_out_the_forced_window(folder):
-    time = np.linspace(0, 6e-6, 601)
-    inside = np.where((time > 3.2e-6) & (time < 4e-6), 2.5, 0.0)
-    write_bias_nodes(folder, time, "vdd_bias", {"xdut.stale": inside})
-    assert post.bias_zero(str(folder))["junction_fwd_v"] == pytest.approx(0.0, abs=1e-12)
-    outside = np.where((time > 5e-6) & (time < 5.5e-6), 2.1, 0.0)
-    write_bias_nodes(folder, time, "vdd_bias", {"xdut.stale": outside})
-    assert post.bias_zero(str(folder))["junction_fwd_v"] == pytest.approx(0.3, abs=1e-9)
-
-
 def test_bias_scan_missing_node_fails(folder):
     time = np.linspace(0, 6e-6, 61)
     write_wave(folder / "nodes.txt", {"time": time, "v(vdd_bias)": np.full_like(time, 1.8)})
+    with pytest.raises(MeasureError):
+        post.bias_scan(str(folder))
+
+
+def rise(time, start, final, tau):
+    return np.where(time < start, 0.0, final * (1 - np.exp(-np.clip(time - start, 0, None) / tau)))
+
+
+def bias_zero_waves(time, ota_tau, ov_tau):
+    force = np.interp(time, [0, 3e-6, 3.2e-6, 4e-6, 4.2e-6, 6.5e-6], [0, 0, 1, 1, 0, 0])
+    held = (time >= 3.1e-6) & (time < 4.1e-6)
+    ota = np.where(held, 0.0, np.where(time < 3.1e-6, rise(time, 0.5e-6, 20e-6, ota_tau),
+                                       rise(time, 4.1e-6, 20e-6, ota_tau)))
+    ov = np.where(held, 0.0, np.where(time < 3.1e-6, rise(time, 0.5e-6, 10e-6, ov_tau),
+                                      rise(time, 4.1e-6, 10e-6, ov_tau)))
+    ok = np.where(((time >= 1e-6) & (time < 3.3e-6)) | (time >= 4.5e-6), 1.8, 0.0)
+    return {"time": time, "ota": ota, "ov": ov, "ok": ok, "idd": 60e-6 + 0 * time, "force": force}
+
+
+def test_bias_zero_start_drop_and_recovery(folder):
+    time = np.linspace(0, 6.5e-6, 6501)
+    write_bias_nodes(folder, time)
+    # the slower current sets both settling times, whichever it is
+    for ota_tau, ov_tau in ((0.1e-6, 0.2e-6), (0.2e-6, 0.1e-6)):
+        write_wave(folder / "bias.txt", bias_zero_waves(time, ota_tau, ov_tau))
+        figures = post.bias_zero(str(folder))
+        assert figures["start_settle_us"] == pytest.approx(0.5 + 0.2 * math.log(50), abs=0.003)
+        assert figures["recover_settle_us"] == pytest.approx(0.1 + 0.2 * math.log(50), abs=0.003)
+    assert figures["start_ok_us"] == pytest.approx(1.0, abs=0.002)
+    assert figures["drop_ok_ns"] == pytest.approx(200, abs=2)
+    assert figures["recover_ok_us"] == pytest.approx(0.5, abs=0.002)
+    assert figures["ib_ota_ua"] == pytest.approx(20, rel=1e-3)
+    assert figures["ib_ov_ua"] == pytest.approx(10, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(60, rel=1e-6)
+
+
+def test_bias_zero_scan_leaves_out_the_forced_window(folder):
+    time = np.linspace(0, 6.5e-6, 6501)
+    write_wave(folder / "bias.txt", bias_zero_waves(time, 0.1e-6, 0.2e-6))
+    inside = np.where((time > 3.2e-6) & (time < 4.1e-6), 2.5, 0.0)
+    write_bias_nodes(folder, time, levels={"xdut.stale": inside})
+    assert post.bias_zero(str(folder))["junction_fwd_v"] == pytest.approx(0.0, abs=1e-12)
+    outside = np.where((time > 5e-6) & (time < 5.5e-6), 2.1, 0.0)
+    write_bias_nodes(folder, time, levels={"xdut.stale": outside})
+    assert post.bias_zero(str(folder))["junction_fwd_v"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_bias_zero_without_force_fails(folder):
+    time = np.linspace(0, 6.5e-6, 6501)
+    write_bias_nodes(folder, time)
+    waves = bias_zero_waves(time, 0.1e-6, 0.2e-6)
+    waves["force"] = 0.5 * waves["force"]
+    write_wave(folder / "bias.txt", waves)
+    with pytest.raises(MeasureError):
+        post.bias_zero(str(folder))
+    del waves["force"]
+    write_wave(folder / "bias.txt", waves)
+    with pytest.raises(MeasureError):
+        post.bias_zero(str(folder))
+
+
+def bias_dip_waves(time, ota_tau, ov_tau):
+    supply = np.interp(time, [0, 2e-6, 2.01e-6, 3.01e-6, 3.02e-6, 6e-6], [1.8, 1.8, 0.5, 0.5, 1.8, 1.8])
+    ota = np.where(time < 2.05e-6, 20e-6, rise(time, 3.1e-6, 20e-6, ota_tau))
+    ov = np.where(time < 2.05e-6, 10e-6, rise(time, 3.1e-6, 10e-6, ov_tau))
+    ok = np.where((time < 2.05e-6) | (time >= 3.3e-6), 1.8, 0.0)
+    return {"time": time, "ota": ota, "ov": ov, "ok": ok, "idd": 60e-6 + 0 * time, "supply": supply}
+
+
+def test_bias_dip_low_held_and_back(folder):
+    time = np.linspace(0, 6e-6, 6001)
+    write_bias_nodes(folder, time)
+    for ota_tau, ov_tau in ((0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)):
+        write_wave(folder / "bias.txt", bias_dip_waves(time, ota_tau, ov_tau))
+        figures = post.bias_dip(str(folder))
+        assert figures["return_settle_us"] == pytest.approx(0.08 + 0.3 * math.log(50), abs=0.003)
+    assert figures["dip_fall_ns"] == pytest.approx(50, abs=2)
+    assert figures["dip_end_ok_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["return_ok_max_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["return_ok_us"] == pytest.approx(0.28, abs=0.002)
+
+
+def test_bias_dip_ok_still_high_at_the_bottom(folder):
+    time = np.linspace(0, 6e-6, 6001)
+    write_bias_nodes(folder, time)
+    waves = bias_dip_waves(time, 0.1e-6, 0.3e-6)
+    waves["ok"] = np.where(time < 3.05e-6, 0.9, waves["ok"])
+    write_wave(folder / "bias.txt", waves)
+    with pytest.raises(MeasureError):
+        post.bias_dip(str(folder))
+
+
+def test_bias_dip_without_a_dip_fails(folder):
+    time = np.linspace(0, 6e-6, 6001)
+    write_bias_nodes(folder, time)
+    waves = bias_dip_waves(time, 0.1e-6, 0.3e-6)
+    waves["supply"] = np.full_like(time, 1.8)
+    write_wave(folder / "bias.txt", waves)
     with pytest.raises(MeasureError):
         post.bias_dip(str(folder))
 

@@ -34,7 +34,7 @@ def test_deck_checks_every_terminal_pair():
 
 def test_reenable_deck_starts_in_regulation():
     text, _ = startup.deck("* header", "cells.spice", DEVICES, "reenable", vdd=1.71)
-    assert "vctrl)=0.539" in text
+    assert " vctrl_set=0.539 " in text and "alterparam servo = 0" in text
 
 
 def test_cold_deck_ramps_supply_and_enable_together():
@@ -60,7 +60,7 @@ def test_zero_deck_holds_enable_and_starts_the_bias_at_zero():
 
 def test_dip_deck_starts_in_regulation_and_dips_to_half_a_volt():
     text, _ = startup.deck("* header", "cells.spice", DEVICES, "dip", vdd=1.71)
-    assert "vctrl)=0.539" in text
+    assert " vctrl_set=0.539 " in text and "alterparam servo = 0" in text
     dip = "pwl(0 {vdd} 2e-06 {vdd} 2.01e-06 0.5 3.01e-06 0.5 3.02e-06 {vdd})"
     assert f"vsupply vdd_s 0 {dip}" in text
     assert f"ven en_s 0 {dip}" in text
