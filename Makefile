@@ -47,7 +47,7 @@ folded: gds
 # crossings of the specification's ranges, and a power-up from zero supply
 CROSSINGS := ss_high_supply,ff_low_supply,tt_passives_high,tt_passives_low
 
-.PHONY: crossings cold rearm
+.PHONY: crossings cold rearm tight
 crossings: logic folded
 	signoff sim crossings/patina_pump_crossings.toml bias_start ota_ac ov_trip divider_dc func_high func_low \
 	  --corner $(CROSSINGS) -j 8 --out build/crossings/patina_pump
@@ -59,6 +59,10 @@ cold: logic folded
 # outside CI: the whole pump from a zero-current bias with EN high, and through a supply dip
 rearm: logic folded
 	signoff sim crossings/patina_pump_crossings.toml startup_zero startup_dip --corner slow -j 2 --out build/rearm
+
+# outside CI: the trim bench at reltol 1e-4 at the slow corner
+tight: logic folded
+	signoff sim crossings/patina_pump_crossings.toml trim_tight --corner slow -j 4 --out build/tight
 
 tables:
 	$(PYTHON) model/sizing_tables.py -o build/tables

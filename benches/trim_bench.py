@@ -67,9 +67,18 @@ def run(folder, name, text, mode, vdd):
     }
 
 
-def main():
+# outside CI: reltol 1e-4, under which the operating point at slow once failed to converge
+TIGHT = ".option reltol=1e-4"
+
+
+def main(argv):
+    if argv not in ([], ["tight"]):
+        print("usage: trim_bench.py [tight]", file=sys.stderr)
+        return 2
     try:
         header, netlist, folder, supply = whole.environment()
+        if argv:
+            header += "\n" + TIGHT + "\n"
         trim_header = whole.header_at(header, temp=27, vdd=1.8)
         markers = []
 
@@ -107,4 +116,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
