@@ -95,6 +95,8 @@ xhigh_nand_pa high_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 xhigh_nand_pb high_b range_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhigh_nand_na high_b en high_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhigh_nand_nb high_stack range_hi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_inv_p high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhigh_inv_n high high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * soft start
 xref_switch vref run_b vref_in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,34 +130,53 @@ xbuffer_bleed_tail bleed_mid ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0
 xbuffer_off buffer_stage1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuffer_reset vref_buf run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pi network, 33.5 kohm units, kp = 1 + 5/3
+* pi network, 33.5 kohm units, kp = 1 + 5/2
+* Ci sits between two parts of Rz. While the pump is disabled or held off the
+* network spans the rails (vctrl at VDD, vref_buf at ground), and any fast step
+* of vctrl or of the follower then divides along the string, so the nodes that
+* reach a transistor (inn, rz_inner, rz_outer) stay within the rails. With Ci
+* on vctrl its plate followed vctrl, 1.25 V below ground at start-up and 0.6 V
+* above VDD on disable.
 xrin1 vref_buf rin_a vss sky130_fd_pr__res_high_po w=0.69 l=70
-xrin2 rin_a rin_b vss sky130_fd_pr__res_high_po w=0.69 l=70
-xrin3 rin_b rin_c vss sky130_fd_pr__res_high_po w=0.69 l=70
-xrz1 inn rz_a vss sky130_fd_pr__res_high_po w=0.69 l=70
-xrz2 rz_a rz_b vss sky130_fd_pr__res_high_po w=0.69 l=70
-xrz3 rz_b rz_c vss sky130_fd_pr__res_high_po w=0.69 l=70
-xrz4 rz_c rz_d vss sky130_fd_pr__res_high_po w=0.69 l=70
-xrz5 rz_d rz_e vss sky130_fd_pr__res_high_po w=0.69 l=70
-xci pi_mid vctrl sky130_fd_pr__cap_mim_m3_1 w=55.7 l=55.7 $ 6.2 pF, zero at 150 kHz with 167 kohm
+xrin2 rin_a rin_c vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrz1 rz_inner rz_a vss sky130_fd_pr__res_high_po w=0.69 l=105.6
+xrz2 rz_a pi_mid vss sky130_fd_pr__res_high_po w=0.69 l=105.6
+xci pi_mid ci_rz sky130_fd_pr__cap_mim_m3_1 w=55.7 l=55.7 $ 6.2 pF, zero at 110 kHz with rin and rz
+xrz3 ci_rz rz_b vss sky130_fd_pr__res_high_po w=0.69 l=70
+xrz4 rz_b rz_outer vss sky130_fd_pr__res_high_po w=0.69 l=70
 
 * seven times more of each resistor in the low range
-xrin_low1 rin_c rin_l1 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
-xrin_low2 rin_l1 rin_l2 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
-xrin_low3 rin_l2 rin_l3 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
-xrin_low4 rin_l3 rin_l4 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
-xrin_low5 rin_l4 rin_l5 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
-xrin_low6 rin_l5 rin_l6 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
-xrin_low7 rin_l6 inn vss sky130_fd_pr__res_high_po w=0.69 l=212.3
-xrin_short rin_c high_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 2 kohm at 1.2 V
-xrz_low1 rz_e rz_l1 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
-xrz_low2 rz_l1 rz_l2 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
-xrz_low3 rz_l2 rz_l3 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
-xrz_low4 rz_l3 rz_l4 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
-xrz_low5 rz_l4 rz_l5 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
-xrz_low6 rz_l5 rz_l6 vss sky130_fd_pr__res_high_po w=0.69 l=354.5
-xrz_low7 rz_l6 pi_mid vss sky130_fd_pr__res_high_po w=0.69 l=354.5
-xrz_short rz_e high_b pi_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The range switches sit at the ends of the Rz string, next to inn and vctrl,
+* and are complementary because vctrl is 0.54 V at the slow corner, where the
+* lvt pfet alone is off. Equal pfet and nfet gate areas cancel their charge at
+* the enable edge.
+xrin_low1 rin_c rin_l1 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrin_low2 rin_l1 rin_l2 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrin_low3 rin_l2 rin_l3 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrin_low4 rin_l3 rin_l4 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrin_low5 rin_l4 rin_l5 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrin_low6 rin_l5 rin_l6 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrin_low7 rin_l6 inn vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrin_short rin_c high_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrin_short_n rin_c high inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrz_inner_low1 inn rz_inner_l1 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrz_inner_low2 rz_inner_l1 rz_inner_l2 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrz_inner_low3 rz_inner_l2 rz_inner_l3 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrz_inner_low4 rz_inner_l3 rz_inner_l4 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrz_inner_low5 rz_inner_l4 rz_inner_l5 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrz_inner_low6 rz_inner_l5 rz_inner_l6 vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrz_inner_low7 rz_inner_l6 rz_inner vss sky130_fd_pr__res_high_po w=0.69 l=212.3
+xrz_inner_short inn high_b rz_inner vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrz_inner_short_n inn high rz_inner vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrz_outer_low1 rz_outer rz_outer_l1 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrz_outer_low2 rz_outer_l1 rz_outer_l2 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrz_outer_low3 rz_outer_l2 rz_outer_l3 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrz_outer_low4 rz_outer_l3 rz_outer_l4 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrz_outer_low5 rz_outer_l4 rz_outer_l5 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrz_outer_low6 rz_outer_l5 rz_outer_l6 vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrz_outer_low7 rz_outer_l6 vctrl vss sky130_fd_pr__res_high_po w=0.69 l=141.1
+xrz_outer_short rz_outer high_b vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrz_outer_short_n rz_outer high vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * amplifier, vfb on the non-inverting input
 xamp vfb inn vctrl range_hi ib run vdd vss ota_amp
