@@ -127,6 +127,9 @@ xbuffer_null buffer_stage1 buffer_comp vss sky130_fd_pr__res_high_po w=0.69 l=35
 * evaluate at zero drain voltage at ss, which stopped a power-up from zero supply
 xbuffer_bleed buffer_mirror ib bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuffer_bleed_tail bleed_mid ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the bias collapse on disable pulls the long bleed pair's middle 0.48 V below
+* ground through its gate capacitance, so it is held at ground while not running
+xbleed_keeper bleed_mid run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuffer_off buffer_stage1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbuffer_reset vref_buf run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
