@@ -217,7 +217,9 @@ def run_deck(folder, name, text, minutes=30):
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
-    bad = [line for line in output.splitlines() if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+    # an .ic or .nodeset on a node that is gone is only a warning in ngspice, and it leaves the run unset
+    bad = [line for line in output.splitlines()
+           if re.search(r"\berror\b|timestep too small|singular matrix|non-existent node", line, re.I)]
     if result.returncode != 0 or bad:
         raise SimulationError(f"{name} failed: {'; '.join(bad[:3]) or f'exit {result.returncode}'}")
     return output

@@ -108,3 +108,20 @@ def test_environment_needs_every_variable(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(whole.SimulationError):
         whole.environment()
+
+
+class Finished:
+    def __init__(self, stdout, returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, "", returncode
+
+
+def test_run_deck_fails_on_a_warning_that_leaves_the_run_unset(tmp_path, monkeypatch):
+    outputs = iter(["Note: Simulation executed from .control section\n",
+                    "Warning: IC on non-existent node xdut.xota.pi_mid\n",
+                    "Error: no such vector vout\n",
+                    "doAnalyses: TRAN:  Timestep too small\n"])
+    monkeypatch.setattr(whole.subprocess, "run", lambda *args, **kwargs: Finished(next(outputs)))
+    assert "executed" in whole.run_deck(str(tmp_path), "deck", "* deck\n")
+    for _ in range(3):
+        with pytest.raises(whole.SimulationError):
+            whole.run_deck(str(tmp_path), "deck", "* deck\n")
