@@ -133,6 +133,39 @@ Bias stayed at zero current while enabled
    repair (the comparator's output high from the start, no trip found);
    ov_trip at fast now trips at 3.141 to 3.161 V in all four samples.
 
+PI node driven past the rails
+   With Ci between the whole of Rz and vctrl, the free plate of Ci followed
+   every fast step of vctrl. At start-up the hold released vctrl from VDD to
+   the clamp level in about 100 ns and took that plate to -1.25 V, below the
+   threshold of the lvt range switch on it, which left the node on the
+   1.2 Mohm low-range string with 2.96 V across the switch (stress 1.519,
+   startup at slow). On disable vctrl stepped to VDD and took the plate
+   0.6 V above VDD. Ci now sits between two parts of Rz (three and two
+   units), so while the pump is held off a step of vctrl or of the reference
+   follower divides along the string. The range switches sit at the string
+   ends, beside inn and vctrl, and are complementary because vctrl is 0.54 V
+   at slow, with equal gate areas so that their charge cancels at the enable
+   edge. The OTA's worst stress at start-up is 0.965 (startup at slow,
+   schematic OTA, extracted core). Moving Ci to inn with all of Rz on the
+   vctrl side (1.055) and an lvt input pair on the follower (a 50 mV gain in
+   a block-only run) were tried first.
+
+Release overshoot
+   The release from 200 to 20 uA overshot by 81 to 94 mV against 75 mV
+   (load_step, sign-off run of commit 0a6f5b0). Rin is two units instead of
+   three, with the low-range string still seven times longer, so the
+   proportional gain rises from 2.67 to 3.5 and the PI zero moves from 96 to
+   110 kHz. load_step reads 65.3, 63.1 and 73.3 mV at slow, tt and fast,
+   with one peak and no ringing, and settles in 2.29 to 2.82 us (the fast
+   and slow runs before the bleed keeper below, which is off while the pump
+   runs). The loop's phase margin is argued from this and from ota_ac, not
+   yet measured, because the model bench is not built.
+
+Follower bleed node below ground
+   When the bias stops on disable, the gate capacitance of the long bleed
+   pair pulled its middle node 0.47 V below ground. A keeper gated by run_b
+   holds it at ground (0.149 V below, reenable at slow).
+
 Power-up from zero supply stopped at its first step
    A whole-pump run whose supply ramps from 0 V at the slow corner stopped in
    its operating point, and with uic at its first step, naming the deep
