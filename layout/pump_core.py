@@ -353,14 +353,17 @@ def check_pins(channel):
             raise SystemExit(f"{channel} risers too close: {a} {b}")
 
 
-def assign_tracks(channel, y_first):
-    """a met2 track for each net, shared by nets whose spans do not overlap"""
+def assign_tracks(channel, y_first, fixed=()):
+    """a met2 track for each net, shared by nets whose spans do not overlap, the fixed nets first"""
     spans = {}
     for name, x, _, _ in pins[channel]:
         lo, hi = spans.get(name, (x, x))
         spans[name] = (min(lo, x), max(hi, x))
     used, track = [], {}
-    for name in sorted(spans, key=lambda n: (spans[n][0] - spans[n][1], n)):
+    for k, name in enumerate(fixed):
+        used.append((k, *spans[name]))
+        track[name] = y_first + TRACK_PITCH * k
+    for name in sorted(set(spans) - set(fixed), key=lambda n: (spans[n][0] - spans[n][1], n)):
         lo, hi = spans[name]
         k = 0
         while any(t == k and lo - 0.8 < h and hi + 0.8 > l for t, l, h in used):
@@ -539,7 +542,10 @@ def build(out, plot):
     flip = False
     centre_logic(9.7)
     check_pins("band")
-    track, spans = assign_tracks("band", CHANNEL + 0.15)
+    # each starve bias runs between the two phases' up tracks, so their edges couple into it
+    # equally and opposite, and the pull-downs of both plates see the same vctrl_n
+    track, spans = assign_tracks("band", CHANNEL + 0.15,
+                                 ("up1_b", "vctrl_n", "up2_b", "up1_high_b", "vctrl", "up2_high_b"))
     assert len(set(track.values())) <= BAND_TRACKS, "band channel is full"
     half = -array_left + 1.2
 
