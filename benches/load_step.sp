@@ -41,7 +41,8 @@ rtrim2 low trim2 1k
 rtrim3 high trim3 1k
 
 * load: 20 uA, 200 uA from 2 us to 8 us, 10 ns edges
-iload vout 0 pwl(0 20u 2u 20u 2.01u 200u 8u 200u 8.01u 20u)
+vload vout load 0
+iload load 0 pwl(0 20u 2u 20u 2.01u 200u 8u 200u 8.01u 20u)
 
 * start in regulation at 20 uA
 * vctrl at 20 uA of the three corners, fitted to their supply
@@ -73,12 +74,12 @@ alterparam vout_set = $&vout_balance
 alterparam buffer_set = $&buffer_balance
 alterparam servo = 0
 reset
-save v(vout) v(xdut.ov)
+save v(vout) v(xdut.ov) i(vload)
 + v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(vout) v(xdut.ov)
+wrdata step.txt v(vout) v(xdut.ov) i(vload)
 wrdata logic.txt v(xdut.xlogic.clk_in) v(en) v(xdut.bias_ok) v(xdut.xlogic.run_sync_0) v(xdut.xlogic.run_sync_1) v(xdut.ov) v(xdut.xlogic.ov_sync_0) v(xdut.xlogic.ov_sync_1) v(range) v(xdut.xlogic.range_sync_0) v(xdut.range_hi) v(xdut.xlogic.gate_en) v(xdut.xlogic.gate_latch)
 .endc
 .end

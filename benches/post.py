@@ -327,27 +327,33 @@ def func_low(folder):
     return pump_figures(folder, 400e-9, 25e-6)
 
 
-STEP_UP = 2e-6
-STEP_DOWN = 8e-6
 SETTLE_BAND = 0.030
 
 
+def load_edges(time, load):
+    """Times of the load step and its release, where the load current crosses its midpoint."""
+    middle = (float(np.min(load)) + float(np.max(load))) / 2
+    step_up = measure.crossing(time, load, middle, rising=True)
+    return step_up, measure.crossing(time, load, middle, rising=False, after=step_up)
+
+
 def load_step(folder):
-    data = measure.read_wrdata(os.path.join(folder, "step.txt"), ["v(vout)", "v(xdut.ov)"])
+    data = measure.read_wrdata(os.path.join(folder, "step.txt"), ["v(vout)", "v(xdut.ov)", "i(vload)"])
     time, vout = data["time"], data["v(vout)"]
+    step_up, step_down = load_edges(time, data["i(vload)"])
     stop = time[-1]
-    light = measure.mean(time, vout, STEP_UP - 1e-6, STEP_UP)
-    heavy = measure.mean(time, vout, STEP_DOWN - 1e-6, STEP_DOWN)
+    light = measure.mean(time, vout, step_up - 1e-6, step_up)
+    heavy = measure.mean(time, vout, step_down - 1e-6, step_down)
     final = measure.mean(time, vout, stop - 1e-6, stop)
-    deviation = measure.extreme_deviation(time, vout, STEP_UP, STEP_DOWN, light)
-    before = time < STEP_DOWN
+    deviation = measure.extreme_deviation(time, vout, step_up, step_down, light)
+    before = time < step_down
     try:
-        settle = measure.settle_time(time[before], vout[before], STEP_UP, heavy, SETTLE_BAND)
+        settle = measure.settle_time(time[before], vout[before], step_up, heavy, SETTLE_BAND)
         settled = 1
     except MeasureError:
         # not settled before the release: report the whole window as a lower bound
-        settle, settled = STEP_DOWN - STEP_UP, 0
-    release = measure.overshoot(time, vout, STEP_DOWN, stop, heavy)
+        settle, settled = step_down - step_up, 0
+    release = measure.overshoot(time, vout, step_down, stop, heavy)
     supply = supply_voltage()
     trips = int(np.count_nonzero((data["v(xdut.ov)"][1:] >= supply / 2) & (data["v(xdut.ov)"][:-1] < supply / 2)))
     return {
@@ -355,7 +361,7 @@ def load_step(folder):
         "settle_us": settle * 1e6,
         "settled": settled,
         "release_overshoot_mv": release * 1e3,
-        "release_peak_v": float(np.max(vout[time >= STEP_DOWN])),
+        "release_peak_v": float(np.max(vout[time >= step_down])),
         "ov_trips": trips,
         "vout_light_v": light,
         "vout_heavy_v": heavy,

@@ -242,18 +242,27 @@ def test_disabled_mean(folder):
     assert post.disabled(str(folder))["idd_ua"] == pytest.approx(0.3, abs=0.005)
 
 
+STEP_UP = 3e-6
+STEP_DOWN = 9e-6
+
+
+def step_load(time):
+    """20 uA, 200 uA from STEP_UP to STEP_DOWN, 10 ns edges"""
+    return np.interp(time, [0, STEP_UP - 5e-9, STEP_UP + 5e-9, STEP_DOWN - 5e-9, STEP_DOWN + 5e-9, 1],
+                     [20e-6, 20e-6, 200e-6, 200e-6, 20e-6, 20e-6])
+
+
 def test_load_step_figures(folder):
-    time = np.linspace(post.STEP_UP - 4e-6, post.STEP_DOWN + 8e-6, 20001)
-    time -= time[0]
+    time = np.linspace(0, STEP_DOWN + 6e-6, 20001)
     # 3.010 V at light load, 2.990 V at full load
     vout = np.full_like(time, 3.010)
-    after_up = (time >= post.STEP_UP) & (time < post.STEP_DOWN)
-    vout[after_up] = 2.990 - 0.1 * np.exp(-(time[after_up] - post.STEP_UP) / 0.5e-6)
-    after_down = time >= post.STEP_DOWN
-    vout[after_down] = 3.010 + 0.06 * np.exp(-(time[after_down] - post.STEP_DOWN) / 1e-6) - 0.02 * np.exp(
-        -(time[after_down] - post.STEP_DOWN) / 0.05e-6)
+    after_up = (time >= STEP_UP) & (time < STEP_DOWN)
+    vout[after_up] = 2.990 - 0.1 * np.exp(-(time[after_up] - STEP_UP) / 0.5e-6)
+    after_down = time >= STEP_DOWN
+    vout[after_down] = 3.010 + 0.06 * np.exp(-(time[after_down] - STEP_DOWN) / 1e-6) - 0.02 * np.exp(
+        -(time[after_down] - STEP_DOWN) / 0.05e-6)
     ov = np.zeros_like(time)
-    write_wave(folder / "step.txt", {"time": time, "v(vout)": vout, "v(xdut.ov)": ov})
+    write_wave(folder / "step.txt", {"time": time, "v(vout)": vout, "v(xdut.ov)": ov, "i(vload)": step_load(time)})
     write_logic(folder, time)
     figures = post.load_step(str(folder))
     # deviation from the light-load level: 20 mV of load regulation and the 100 mV dip
@@ -266,9 +275,25 @@ def test_load_step_figures(folder):
     assert figures["vout_heavy_v"] == pytest.approx(2.990, abs=1e-3)
     assert figures["ov_trips"] == 0
     assert figures["logic_upsets"] == 0
-    ov[time > post.STEP_DOWN + 0.1e-6] = 1.8
-    write_wave(folder / "step.txt", {"time": time, "v(vout)": vout, "v(xdut.ov)": ov})
+    ov[time > STEP_DOWN + 0.1e-6] = 1.8
+    write_wave(folder / "step.txt", {"time": time, "v(vout)": vout, "v(xdut.ov)": ov, "i(vload)": step_load(time)})
     assert post.load_step(str(folder))["ov_trips"] == 1
+
+
+def test_load_edges_from_the_current():
+    time = np.linspace(0, 15e-6, 15001)
+    assert post.load_edges(time, step_load(time)) == pytest.approx((STEP_UP, STEP_DOWN), abs=2e-9)
+    # a release read as the step would swap the windows
+    with pytest.raises(MeasureError):
+        post.load_edges(time, 220e-6 - step_load(time))
+
+
+def test_load_step_without_the_load_current(folder):
+    time = np.linspace(0, 15e-6, 1501)
+    write_wave(folder / "step.txt", {"time": time, "v(vout)": np.full_like(time, 3.0), "v(xdut.ov)": 0 * time})
+    write_logic(folder, time)
+    with pytest.raises(MeasureError):
+        post.load_step(str(folder))
 
 
 def write_logic(folder, time, prefix="xdut", upset_at=None):
