@@ -5,7 +5,7 @@ create_clock -name clk -period 50 [get_ports clk]
 set_input_delay 5 -clock clk [get_ports {en range_sel ov bias_ok}]
 
 # en is asynchronous and resets the synchronizers, so its hold and removal
-# are not timed. Timed, they made hold repair chain delay cells onto en.
+# are not timed, which also keeps hold repair from chaining delay cells onto en
 set_false_path -hold -from [get_ports en]
 
 # 5% derate on cell and net delays

@@ -35,8 +35,8 @@ module pump_ctrl_tb;
     endtask
 
     // clock
-    // The edge times are stored before the edge itself, so every monitor
-    // woken by the edge already sees them.
+    // the edge times are stored ahead of the edge, so that every monitor
+    // woken by the edge already sees them
     initial begin
         forever begin
             #(half_period);
@@ -49,9 +49,9 @@ module pump_ctrl_tb;
     end
 
     // reference model
-    // Inputs are kept as sampled at every rising clk edge since the last
-    // enable. range_hi shows the sample one edge back, and the pulse of an edge
-    // is passed when bias_ok was high and ov low at the sample two edges back.
+    // inputs are kept as sampled at every rising clk edge since the last
+    // enable: range_hi shows the sample one edge back, and an edge's pulse is
+    // passed when bias_ok was high and ov low at the sample two edges back
     logic bias_seen[$];
     logic ov_seen[$];
     logic range_seen[$];
@@ -112,8 +112,8 @@ module pump_ctrl_tb;
     always @(negedge range_sel) if (en === 1'b1) range_falls++;
 
     // output checks in the middle of each phase
-    // Stimulus moves at a quarter and three quarters of a phase, away from
-    // both the edges and these checks.
+    // stimulus moves at a quarter and three quarters of a phase, away from
+    // both the edges and these checks
     task automatic compare(input logic pulse, input string phase);
         logic range_expected = model_range();
         checks += 2;
@@ -141,8 +141,8 @@ module pump_ctrl_tb;
     end
 
     // clk_pump pulses against clk pulses
-    // Separate edge monitors read only clk and the edge times, so a pulse of
-    // zero width, whose two edges fall in one time step, is still seen.
+    // separate edge monitors read only clk and the edge times, so a pulse of
+    // zero width, whose two edges fall in one time step, is still seen
     always @(posedge clk_pump) begin
         checks++;
         pump_rose = $realtime;
@@ -171,8 +171,8 @@ module pump_ctrl_tb;
         #(half_period * 0.75);
     endtask
 
-    // en moves in the low phase only. Falling in the high phase it cuts an
-    // open pulse short, as an asynchronous disable must.
+    // en moves in the low phase only, because falling in the high phase it
+    // cuts an open pulse short, as an asynchronous disable must
     task automatic random_cycle();
         int draw = $unsigned($random(seed)) % 64;
         if (en === 1'b1) begin
