@@ -476,8 +476,8 @@ def figures(params, transistor_v):
 
     result["noise_uvrms"] = pump_model.output_noise(params, "high", FULL_LOAD, NOISE_START, NOISE_STOP) * 1e6
     point = pump_model.operating_point(params, "high", FULL_LOAD)
-    result["ripple_model_mv"] = pump_model.ripple(FULL_LOAD, 1 / CLOCK["high"], params["cout"],
-                                                  point["crossing"]) * 1e3
+    result["ripple_model_mv"] = pump_model.ripple(FULL_LOAD, 1 / CLOCK["high"],
+                                                  pump_model.parameter(params, "cout"), point["crossing"]) * 1e3
     untrimmed = pump_model.untrimmed_output(params)
     code, trimmed = pump_model.trimmed_output(untrimmed)
     result["vout_untrimmed_model_v"] = untrimmed
@@ -500,19 +500,11 @@ def main(argv):
         header, netlist_path, folder, vdd = whole.environment()
         params, transistor_v = simulate(header, netlist_path, folder, vdd)
         result = figures(params, transistor_v)
-        regions = []
-        for name in ("high", "low"):
-            for load in (pump_model.load_points(name)[0], pump_model.load_points(name)[-1]):
-                point = pump_model.operating_point(params, name, load)
-                headroom = pump_model.full_drive_output(params, 0.0) - PLANT_HOLD
-                regions.append(f"{name} range {load * 1e6:g} uA "
-                               f"{pump_model.driver_region(load, point['g_out'], headroom)}")
     except (whole.SimulationError, measure.MeasureError, pump_model.ParameterError, BenchError, ValueError,
             OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(NOTE)
-    print("note: driver region in the model, " + ", ".join(regions))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

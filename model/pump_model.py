@@ -139,19 +139,14 @@ def feedback_factor(frequency, beta_dc, r_parallel, cff, cstring):
 def plant(frequency, gm, g_out, cout):
     """VOUT over a fall of vctrl: the drivers' transconductance into Cout and the pump's own conductance.
 
-    With the pull-up in saturation g_out is small and the plant is nearly the integrator gm/(s Cout).
-    Where the pull-up regulates in triode (slow corner) it acts as a resistance, g_out approaches
-    the load over the headroom, and the plant gets a pole at g_out/(2 pi Cout).
+    This one expression is both branches. With a starved pull-up in saturation g_out is small and the
+    plant is nearly the integrator gm/(s Cout). Where the pull-up regulates in triode (slow corner) it
+    acts as a resistance in the delivery path, g_out rises towards the inverse of the exact output
+    resistance, and the plant gets a pole at g_out/(2 pi Cout) that lowers the crossover. g_out is
+    read at the operating point, because the ports do not show the region of the pull-up.
     """
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     return gm / (g_out + s * cout)
-
-
-def driver_region(load, g_out, headroom):
-    """triode where the pump's output conductance carries at least half the load over its headroom."""
-    if not headroom > 0:
-        raise ParameterError(f"headroom {headroom} V is not positive")
-    return "triode" if g_out * headroom >= load / 2 else "saturation"
 
 
 def loop_delay(period, crossing):

@@ -144,11 +144,6 @@ def test_operating_point_stops_where_current_turns():
         pump_model.operating_point(params, "high", 50e-6)
 
 
-def test_driver_region():
-    assert pump_model.driver_region(200e-6, 1e-3, 0.3) == "triode"
-    assert pump_model.driver_region(200e-6, 1e-4, 0.3) == "saturation"
-
-
 @pytest.mark.parametrize("values", [[61.0, 48.0, 70.0], [70.0, 48.0, 61.0]])
 def test_worst_over_load_picks_least_in_both_orders(values):
     loads = [20e-6, 60e-6, 200e-6] if values[0] == 61.0 else [200e-6, 60e-6, 20e-6]
@@ -343,3 +338,17 @@ def test_reused_drive_deck_keeps_its_circuit():
     assert "xdut" in names and "xcfly1" in names and "iload" not in names
     assert "vseg seg_hi 0 0" in lines
     assert not any(line.lower().startswith((".control", ".end", "tran")) for line in lines)
+
+
+def test_noise_decks_leave_klu_after_the_header():
+    header = ".option seed=1 method=gear klu\n.temp 27\n.param vdd=1.8"
+    for text in (model.ota_deck(header, "cells.spice"), model.divider_deck(header, "cells.spice")):
+        assert "noise " in text
+        assert text.index(".option sparse") > text.index("klu")
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert " = " not in capsys.readouterr().out
