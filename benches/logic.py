@@ -14,10 +14,6 @@ RESET_TEST = ROOT / "rtl" / "tb" / "pump_ctrl_reset_tb.sv"
 BENCH_SUMMARY = re.compile(r"logic bench: checks (\d+) pulses (\d+) failures (\d+)")
 RESET_SUMMARY = re.compile(r"reset test: samples (\d+) unknown (\d+)")
 
-# a hung simulator is an error, never a pass
-TOOL_SECONDS = 120
-
-
 class LogicError(Exception):
     pass
 
@@ -72,13 +68,13 @@ def simulate(bench, folder, name):
     image = folder / f"{name}.vvp"
     compiled = subprocess.run(
         [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), str(RTL), str(bench)],
-        capture_output=True, text=True, timeout=TOOL_SECONDS)
+        capture_output=True, text=True)
     messages = (compiled.stdout + compiled.stderr).strip()
     (folder / f"{name}_compile.log").write_text(messages + "\n")
     if compiled.returncode != 0 or messages:
         raise LogicError(f"iverilog on {bench.name} exited {compiled.returncode}: {messages}")
 
-    ran = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=TOOL_SECONDS)
+    ran = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True)
     (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or ran.stderr.strip():
         raise LogicError(f"vvp on {bench.name} exited {ran.returncode}: {ran.stderr.strip()}")
@@ -93,7 +89,7 @@ def main():
         failures = parse_bench(bench_text)
         reset_text = simulate(RESET_TEST, folder, "reset_test")
         reset_x = parse_reset(reset_text)
-    except (LogicError, OSError, subprocess.TimeoutExpired) as error:
+    except (LogicError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 

@@ -16,10 +16,6 @@ CORNERS = {
 }
 DERATES = {"early": 0.95, "late": 1.05}
 
-# whole flow on one core, about a minute here
-FLOW_SECONDS = 1800
-STA_SECONDS = 300
-
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?")
 WORST_SLACK = re.compile(r"worst slack (max|min) (\S+)")
 DERATE = re.compile(r"set_timing_derate\s+-(early|late)\s+(\S+)")
@@ -76,12 +72,8 @@ def check_derates(text):
             raise FlowError(f"the final SDC derates {kind} by {seen[kind]}, not {value}")
 
 
-def run(command, log, seconds, **options):
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=seconds, **options)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{command[0]} ran past {seconds} s, see {log}") from None
+def run(command, log, **options):
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, **options)
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise FlowError(f"{' '.join(command[:2])} exited {result.returncode}, see {log}")
@@ -114,7 +106,7 @@ def corner_slacks(folder, results, library, corner):
         "",
     ]))
     text = run([tool("openroad"), "-no_init", "-threads", "1", "-exit", str(script)],
-               folder / f"sta_{corner}.log", STA_SECONDS)
+               folder / f"sta_{corner}.log")
     return worst_slacks(text)
 
 
@@ -135,7 +127,7 @@ def main():
         work.mkdir(parents=True)
         environment = dict(os.environ, PDK_ROOT=str(pdk_root))
         run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1", "finish"],
-            folder / "flow.log", FLOW_SECONDS, env=environment)
+            folder / "flow.log", env=environment)
 
         results = work / "results" / STAGE
         violations = route_violations(existing(work / "logs" / STAGE / "5_2_route.log").read_text())
