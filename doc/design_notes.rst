@@ -484,6 +484,73 @@ Undershoot of floating stack nodes
    keeper or more node capacitance, not a wider switch, since the injected
    charge and the node capacitance both scale with width.
 
+Model
+-----
+
+The model takes every parameter from block runs of its own corner, made by
+the model bench (the switch stage as the folded extracted core, the OTA, the
+bias and the divider from their schematics). Figures below are from the
+model bench run once at each corner by ``signoff sim`` on its first
+complete revision.
+
+First-order output resistance too high
+   1/(2 f Cfly) plus the two path resistances gave 1186 ohm at slow against
+   931 ohm from the transistor run, a 25 mV miss over a 100 uA step. The
+   exact two-phase form with each path's own conduction time gives 854 to
+   867 ohm there, and the 200 uA full-drive output lands within 0.99 to
+   6.47 mV of the transistor run at the three corners.
+
+False OTA balance at slow
+   A linear servo on vfb let the operating point settle with vfb 1.095 V
+   below VREF, where the hold keeps vctrl high. The servo is bounded to
+   1.2 V plus or minus 0.1 V by a tanh, and a balance more than 30 mV from
+   VREF fails the run.
+
+Noise vectors lost
+   A save line in the noise deck left .noise with nothing saved. That deck
+   has no save list, and each noise analysis is followed by
+   ``setplot previous``. The KLU solver of the whole-circuit runs breaks
+   .noise, so both noise decks select the sparse solver after the header.
+
+PI fit turned by parasitics
+   Far above the PI zero the input pair's capacitance turns the measured
+   ratio. The fit reads only the points from the lowest frequency up to the
+   zero.
+
+Tap impedance with the switch tree
+   The tap impedance carries about 37 kohm of the trim switch tree. The tap
+   resistance is taken as the impedance at DC less that at 10 MHz.
+
+Triode branch read from the output conductance
+   Labelling the pull-up's region from port data called every point triode,
+   because the pump's output conductance (130 to 450 uS at every corner)
+   comes from the switch stage as well as the pull-up. The plant is
+   gm/(g_out + s Cout) with g_out read at two held outputs, which carries
+   the triode branch at slow without a region guess.
+
+Noise above the stretch limit
+   The output noise from 1 kHz to 10 MHz is estimated at 228 to 262 uV
+   against the 200 uV stretch row. The amplifier side dominates (0.83 uV per
+   root hertz at vfb at 1 kHz, mostly flicker, including the reference
+   follower, the soft start and the 10 kohm source), and the divider adds
+   72 nV per root hertz. The switch stage's own noise is not in the
+   estimate. The row is a stretch row and is printed.
+
+Control logic
+-------------
+
+Falling-edge monitor fired at reset
+   The testbench's monitor of clk_pump also fired on the x to 0 change at
+   reset, and a single monitor on any change could miss a zero-width pulse.
+   Separate rise and fall monitors read only clk and the edge times, and
+   ignore the time before reset.
+
+Latch to clk_pump path untimed
+   OpenSTA puts no gating check on the AND3 that drives clk_pump, so the
+   path from the clock-gate latch to clk_pump is unconstrained. The absence
+   of a runt pulse rests on the zero-delay testbench and on the 24 ns setup
+   slack at the latch input.
+
 Crossings of the ranges
 -----------------------
 

@@ -171,12 +171,12 @@ prints; while any stands there the run ends in SIGNOFF OPEN.
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file, and the top level patina_pump.spice |
-| rtl/ | pump_ctrl.sv |
+| rtl/ | pump_ctrl.sv, and in rtl/tb/ its self-checking testbench and reset test for Icarus |
 | benches/ | ngspice decks, the command benches and the measurement scripts |
-| model/ | the trim procedure and the sizing-table sweep |
-| flow/ | the Yosys netlist writer |
+| model/ | the pump model, the trim procedure and the sizing-table sweep |
+| flow/ | the Yosys netlist writer, the OpenROAD flow of pump_ctrl, the fold of the extracted core, the bench-time reader and the writer of the results table |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest |
 | layout/ | pump_core.py, the gdstk script that draws the switch stage (doc/pump_core_layout.png) |
 | crossings/ | configurations with the corners at the crossings of the ranges, run outside CI |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
