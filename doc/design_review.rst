@@ -227,8 +227,8 @@ specification.
        bleed device fails to evaluate at zero drain voltage at ss. It is two
        l=10 devices in series, and the cold bench raises the pins with the
        supply.
-     - startup_cold at slow, outside CI (make cold), recorded in the
-       design notes; the trim bench at reltol 1e-4 at slow is not rerun
+     - startup_cold and the trim bench at reltol 1e-4 at slow, outside CI
+       (make cold, make tight), recorded in the design notes
 
 
 Rows R13 to R25 come from a review of the first transistor design, which
