@@ -187,7 +187,7 @@ Power-up from zero supply stopped at its first step
    supply ramps. Since that run has logic upsets, its figures show that the
    netlist powers up and do not count as whole-circuit figures. It took 21
    CPU-minutes. The trim bench at reltol 1e-4 (``make tight``, nominal
-   sample at slow, schematic blocks with the extracted core, commit 6838c4b),
+   sample at slow, schematic blocks with the extracted core, commit 4862e37),
    whose operating point had failed the same way, now completes: the
    untrimmed output reads 2.9968 V and takes code 8, the trimmed outputs are
    2.9966 V high and 2.9958 V low, with 0.07 mV of window drift and 0 logic
