@@ -6,6 +6,7 @@ the block runs of the same corner, except vout_transistor_v, which is the
 transistor run that vout_error_mv compares the model with.
 """
 
+import json
 import math
 import os
 import sys
@@ -40,6 +41,8 @@ PLANT_AVERAGED = 3
 
 # a balance further than this from VREF is an operating point that did not converge
 OFFSET_BOUND = 0.03
+
+PARAMETERS = "model_params.json"
 
 NOISE_START = 1e3
 NOISE_STOP = 10e6
@@ -486,6 +489,12 @@ def figures(params, transistor_v):
     return result
 
 
+def write_parameters(folder, params):
+    """The fitted parameters as JSON in the run folder, for the datasheet's loop plot."""
+    with open(os.path.join(folder, PARAMETERS), "w") as handle:
+        json.dump(params, handle, indent=1, default=lambda value: value.tolist())
+
+
 NOTE = ("note: every figure of this bench comes from the pump model fitted to this corner's block runs, except "
         "vout_transistor_v, the transistor run that vout_error_mv compares it with. noise_uvrms is an estimate "
         "from .noise of the amplifier and the divider, since ngspice has no periodic noise analysis and its "
@@ -499,6 +508,7 @@ def main(argv):
     try:
         header, netlist_path, folder, vdd = whole.environment()
         params, transistor_v = simulate(header, netlist_path, folder, vdd)
+        write_parameters(folder, params)
         result = figures(params, transistor_v)
     except (whole.SimulationError, measure.MeasureError, pump_model.ParameterError, BenchError, ValueError,
             OSError) as error:
