@@ -64,6 +64,40 @@ rearm: logic folded
 tight: logic folded
 	signoff sim crossings/patina_pump_crossings.toml trim_tight --corner slow -j 4 --out build/tight
 
+# datasheet curves at tt from one run each of func_high, load_step, startup and the model,
+# and the efficiency plot from the table that make efficiency writes
+CURVES := build/curves
+EFFICIENCY_HIGH := 20u,50u,100u,150u,200u
+EFFICIENCY_LOW := 2.5u,5u,10u,20u,25u
+
+.PHONY: curves efficiency matplotlib
+
+matplotlib:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+# rows listed in signoff/pending can miss at tt (the start-up's device stress), so the exit
+# status of signoff sim is not used; curves.py needs each run's waveform and printed figures
+curves: logic folded matplotlib
+	-signoff sim signoff/patina_pump.toml func_high --corner tt --out $(CURVES)/func_high
+	-signoff sim signoff/patina_pump.toml load_step --corner tt --out $(CURVES)/load_step
+	-signoff sim signoff/patina_pump.toml startup --corner tt --out $(CURVES)/startup
+	-signoff sim signoff/patina_pump.toml model --corner tt --out $(CURVES)/model
+	$(PYTHON) doc/curves.py plot --ripple $(CURVES)/func_high --step $(CURVES)/load_step \
+	  --startup $(CURVES)/startup --model $(CURVES)/model --efficiency doc/efficiency.csv -o doc
+
+# outside CI: efficiency against load in both ranges at tt
+# Light loads miss rows that are set at full load (backward charge) and start from presets
+# fitted at full load, so the exit status of signoff sim is not used. curves.py marks a point
+# whose window drifts as unsettled and fails on one that did not run. post.py's efficiency_pct
+# assumes the full load, so curves.py takes it again at the run's own load.
+efficiency: logic folded
+	-signoff sim signoff/patina_pump.toml func_high --corner tt --at load=$(EFFICIENCY_HIGH) -j 2 \
+	  --out $(CURVES)/efficiency_high
+	-signoff sim signoff/patina_pump.toml func_low --corner tt --at load=$(EFFICIENCY_LOW) -j 2 \
+	  --out $(CURVES)/efficiency_low
+	$(PYTHON) doc/curves.py sweep --high $(CURVES)/efficiency_high=$(EFFICIENCY_HIGH) \
+	  --low $(CURVES)/efficiency_low=$(EFFICIENCY_LOW) -o doc/efficiency.csv
+
 tables:
 	$(PYTHON) model/sizing_tables.py -o build/tables
 

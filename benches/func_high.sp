@@ -41,7 +41,8 @@ rtrim2 low trim2 1k
 rtrim3 high trim3 1k
 
 * load: 200 uA
-iload vout 0 200u
+.param load=200u
+iload vout 0 {load}
 
 * start in regulation
 .param vctrl_set = {0.868 + 3.566 * (vdd - 1.8) - 0.94 * (vdd - 1.8) * (vdd - 1.8)}

@@ -41,7 +41,8 @@ rtrim2 low trim2 1k
 rtrim3 high trim3 1k
 
 * load: 25 uA
-iload vout 0 25u
+.param load=25u
+iload vout 0 {load}
 
 * start in regulation
 .param vctrl_set = {0.864 + 3.432 * (vdd - 1.8) - 0.19 * (vdd - 1.8) * (vdd - 1.8)}
