@@ -556,6 +556,22 @@ Latch to clk_pump path untimed
    of a runt pulse rests on the zero-delay testbench and on the 24 ns setup
    slack at the latch input.
 
+Efficiency printed under a load sweep
+   post.py computes the efficiency of func_high and func_low at their
+   default loads (200 and 25 uA), so a run with ``--at load=`` prints a
+   wrong efficiency (201.6% at 20 uA). The sweep of make efficiency takes
+   the efficiency again at each run's own load from the deck it simulated;
+   the sign-off rows use the default loads.
+
+Backward charge at light load
+   In the efficiency sweep (make efficiency, tt) the backward charge per
+   plate edge grows as the load falls: 0.223 pC at 100 uA, 0.313 at 50 and
+   0.485 at 20 uA in the high range, and 0.77 pC at 25 uA to 1.30 pC at
+   2.5 uA in the low range, against the 0.2 pC that the project's row holds
+   at 200 uA. The plates slew at the regulated current, which is smaller at
+   light load, so they spend longer near the crossing. Its cause is not
+   analysed further, and no row holds it.
+
 Crossings of the ranges
 -----------------------
 
