@@ -556,6 +556,9 @@ Latch to clk_pump path untimed
    of a runt pulse rests on the zero-delay testbench and on the 24 ns setup
    slack at the latch input.
 
+Load sweep
+----------
+
 Efficiency printed under a load sweep
    post.py computes the efficiency of func_high and func_low at their
    default loads (200 and 25 uA), so a run with ``--at load=`` prints a
