@@ -598,10 +598,17 @@ ota_ac misses its full-load point there
    This is open: the bench needs a full-load point that it finds itself,
    for example a servo on the segment current, and is listed.
 
-Function runs do not settle at the crossings
-   func_high and func_low start from operating points fitted to the three
-   sign-off corners' supply, and at the crossings their windows drift by
-   2.3 to 46 mV (ss with 1.89 V reads 2.932 V in the high range and 2.850 V
-   in the low range, still moving), so none of their figures counts. This is
-   open and listed: the presets must follow the process as well as the
-   supply, or the runs must be longer.
+Function runs at the crossings
+   func_high and func_low once started from operating points fitted to the
+   three sign-off corners' supply, and at the crossings their windows
+   drifted by 2.3 to 46 mV. With the balanced two-pass start (see "Integrator
+   charge left by the fitted presets") make crossings (commit 4862e37)
+   settles func_high at all four crossings, 2.995 to 3.000 V with at most
+   0.34 mV of drift, and func_low at three of them, 2.992 to 3.001 V. Two
+   cases stay open and are listed. At ff with 1.71 V and 85 C func_low
+   cycles with a period of about 3 us: the output falls by about 50 mV in
+   one low-range cycle and recovers, giving 53 mV of ripple around 2.929 V,
+   while the synchronizers and the clock gate stay steady and the backward
+   charge reaches 5.4 pC a plate edge. At the same crossing func_high's
+   backward charge is 0.622 pC against the 0.2 pC of the project's row.
+   ota_ac at ss with 1.89 V still finds no half-share point, as above.
