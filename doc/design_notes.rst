@@ -158,8 +158,9 @@ Release overshoot
    110 kHz. load_step reads 65.3, 63.1 and 73.3 mV at slow, tt and fast,
    with one peak and no ringing, and settles in 2.29 to 2.82 us (the fast
    and slow runs before the bleed keeper below, which is off while the pump
-   runs). The loop's phase margin is argued from this and from ota_ac, not
-   yet measured, because the model bench is not built.
+   runs). The model gives the loop at least 77.3 degrees of phase margin in
+   the high range and 94.7 in the low range over their load ranges at the
+   three corners (model bench, see "Model").
 
 Follower bleed node below ground
    When the bias stops on disable, the gate capacitance of the long bleed
