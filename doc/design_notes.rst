@@ -490,6 +490,68 @@ Undershoot of floating stack nodes
    keeper or more node capacitance, not a wider switch, since the injected
    charge and the node capacitance both scale with width.
 
+Rows still open
+---------------
+
+These rows stay on the pending list with their best figures. Each entry gives
+the attempts made at it, with the run that measured each.
+
+junction_forward and reenable_junction_forward
+   1. The n-well selectors went from 2 to 40 um and the p-well selectors to
+      4 um ("Well lagging a kicked plate at start-up"): the n-well lag fell
+      from 0.64 to 0.83 V to 0.487 V (startup at slow, sign-off run of commit
+      0a6f5b0).
+   2. The kick nodes are held low while EN is low ("Kick at enable pulled a
+      plate below ground"), and after a re-enable each bottom plate is tied
+      to ground for its down phase while the replica shows the drivers
+      starved: cbot2 went from 0.607 V below ground (reenable at tt, sign-off
+      run of commit 292e9bc) to 0.042 V (reenable at fast, extracted core).
+   3. Each n-well and its plate are held at VDD by a VOUT-gated pfet while
+      VOUT is low, so the first kicked edges start where the selector
+      conducts: the switch stage's worst junction at start-up fell from
+      0.487 to 0.214 V (startup at slow, extracted core). A finger of each
+      p-well selector gated by the other plate brought the p-well within
+      0.172 V of its plate, but raised the backward charge to 0.2356 pC at
+      tt and was taken out.
+   What is left lies outside the switch stage: the floating internal node
+   of the kit clock-gate latch (0.43 to 0.50 V below ground, see below) and
+   the p-well leading its plate by 0.319 V at slow.
+
+device_stress and reenable_device_stress
+   1. The clocks of every NAND stack moved to the ground side (R17), and the
+      scans were widened to every device of every block.
+   2. The PI node was kept inside the rails ("PI node driven past the
+      rails"): the PI network's switch went from 1.519 to below 1 (startup at
+      slow), which left the worst devices inside the kit cells of the
+      control logic (1.029 to 1.101, sign-off run of commit 292e9bc). The
+      high-range NAND's stack node is held at ground while disabled
+      (reenable at fast: 2.08 to 1.995 V across the EN-gated device).
+   3. The kit cells were compared alone through the start-up sequence
+      (benches/cell_stress.py at the three corners): dlxtn and dfrtp at drive
+      strengths 1, 2 and 4, the dlxbn and dfrbp variants, set flops with
+      inverted data, and the integrated clock gate dlclkp in place of the
+      latch and the AND. The worst figure at fast stays 1.09 to 1.10 in
+      every choice, and a plain and3_1 reaches 1.034. In every kit latch and
+      flop the feedback path has a clocked device next to the storage node
+      and a data-driven device at the rail, and the node between them floats
+      while both are off. As the clocked device turns off, its charge pushes
+      that node 0.07 to 0.26 V past the rail, while at fast the supply leaves
+      only 60 mV below the 1.95 V rating. No choice of kit cell avoids it.
+      Control logic built from the project's own transistors, with the
+      clocked devices at the rail side of each stack as in clock_gen, is
+      the remaining way, and is not built.
+
+CPU time of CI
+   1. The extracted core with its exactly parallel fingers folded into m=
+      (401 devices to 121).
+   2. The KLU solver for the whole-circuit runs, which cut the factor time
+      by about half.
+   3. The balanced two-pass start of the steady-state runs ("Integrator
+      charge left by the fitted presets"), which took the trim bench from
+      161 to 100 run-minutes.
+   CI went from 371.5 CPU-minutes (commit 0f3883d) to 220.9 (commit
+   292e9bc, on a machine loaded by other simulations).
+
 Model
 -----
 
