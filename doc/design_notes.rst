@@ -502,20 +502,33 @@ junction_forward and reenable_junction_forward
       from 0.64 to 0.83 V to 0.487 V (startup at slow, sign-off run of commit
       0a6f5b0).
    2. The kick nodes are held low while EN is low ("Kick at enable pulled a
-      plate below ground"), and after a re-enable each bottom plate is tied
-      to ground for its down phase while the replica shows the drivers
-      starved: cbot2 went from 0.607 V below ground (reenable at tt, sign-off
-      run of commit 292e9bc) to 0.042 V (reenable at fast, extracted core).
-   3. Each n-well and its plate are held at VDD by a VOUT-gated pfet while
-      VOUT is low, so the first kicked edges start where the selector
-      conducts: the switch stage's worst junction at start-up fell from
-      0.487 to 0.214 V (startup at slow, extracted core). A finger of each
-      p-well selector gated by the other plate brought the p-well within
-      0.172 V of its plate, but raised the backward charge to 0.2356 pC at
-      tt and was taken out.
-   What is left lies outside the switch stage: the floating internal node
-   of the kit clock-gate latch (0.43 to 0.50 V below ground, see below) and
-   the p-well leading its plate by 0.319 V at slow.
+      plate below ground"). On a branch not merged (helper-core2, commit
+      743c9be), each bottom plate was also tied to ground for its down
+      phase through six 2 um clamps while a replica showed the drivers
+      starved. In reenable runs of that commit (``signoff sim``, extracted
+      core) the re-enable junction fell from 0.607 to 0.495 V at tt and from
+      0.596 to 0.448 V at fast, and the worst junction moved out of the
+      switch stage to an internal node of a kit flop of the run synchronizer
+      (xrun_sync_1, a_805_47#, below ground). The same commit raised the
+      backward charge at slow from 0.1655 pC (func_high on main, commit
+      4c1b8a2) to 0.2014 pC, above its 0.2 pC row: the two charge switches
+      each carried 0.095 pC instead of 0.077 pC backwards, with the
+      'starved' gate held at -0.10 to 0.03 V, so the clamps did not
+      conduct. The likely cause is the clamps' drain and gate-overlap
+      capacitance on each plate, not analysed further. The change was not
+      merged.
+   3. On the same branch, each n-well and its plate were held at VDD by a
+      VOUT-gated pfet while VOUT was low, so the first kicked edges started
+      where the selector conducts: the switch stage's worst junction at
+      start-up fell from 0.487 to 0.214 V (startup at slow, extracted core),
+      but at fast the hold forward-biased its own VDD diffusion and was
+      reverted. A finger of each p-well selector gated by the other plate
+      brought the p-well within 0.172 V of its plate, but raised the
+      backward charge to 0.2356 pC at tt and was reverted.
+   What is left: the n-well lag at slow (0.488 V, startup at slow of commit
+   743c9be, the same as main) and the p-well lead at fast in the switch
+   stage, and under them the floating internal nodes of the kit latch and
+   flops (see below), which no change of the switch stage reaches.
 
 device_stress and reenable_device_stress
    1. The clocks of every NAND stack moved to the ground side (R17), and the
@@ -523,9 +536,12 @@ device_stress and reenable_device_stress
    2. The PI node was kept inside the rails ("PI node driven past the
       rails"): the PI network's switch went from 1.519 to below 1 (startup at
       slow), which left the worst devices inside the kit cells of the
-      control logic (1.029 to 1.101, sign-off run of commit 292e9bc). The
-      high-range NAND's stack node is held at ground while disabled
-      (reenable at fast: 2.08 to 1.995 V across the EN-gated device).
+      control logic (1.029 to 1.101, sign-off run of commit 292e9bc). On the
+      unmerged branch of the bottom-plate clamps, the high-range NAND's
+      stack node was held at ground while disabled (reenable at fast: 2.08
+      to 1.995 V across the EN-gated device); in its reenable runs the
+      worst device became the OTA's reference-buffer input (xbuffer_in_p,
+      1.171 at tt, 1.185 at fast).
    3. The kit cells were compared alone through the start-up sequence
       (benches/cell_stress.py at the three corners): dlxtn and dfrtp at drive
       strengths 1, 2 and 4, the dlxbn and dfrbp variants, set flops with
