@@ -541,7 +541,9 @@ device_stress and reenable_device_stress
       stack node was held at ground while disabled (reenable at fast: 2.08
       to 1.995 V across the EN-gated device); in its reenable runs the
       worst device became the OTA's reference-buffer input (xbuffer_in_p,
-      1.171 at tt, 1.185 at fast).
+      1.171 at tt, 1.185 at fast), against a switch-stage device of the
+      extracted core (x15, 1.235 at tt, 1.276 at fast) in reenable runs of
+      main at commit 4c1b8a2.
    3. The kit cells were compared alone through the start-up sequence
       (benches/cell_stress.py at the three corners): dlxtn and dfrtp at drive
       strengths 1, 2 and 4, the dlxbn and dfrbp variants, set flops with
