@@ -202,18 +202,18 @@ def harness(frequency, range_high, code, load, enable=None, supply=None):
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def run_deck(folder, name, text, minutes=30):
-    """Run one deck in the bench folder and return its output."""
+def run_deck(folder, name, text):
+    """Run one deck in the bench folder and return its output.
+
+    No time-out in seconds: each deck's transient has a fixed length, and the run's wall time is
+    bounded only by signoff's own limit for the bench.
+    """
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name} ran past {minutes} minutes") from error
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)

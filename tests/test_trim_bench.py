@@ -24,7 +24,7 @@ def bench(tmp_path, monkeypatch):
     markers = {"untrimmed": -2.4e-3, "high": -2.4e-3, "low": -2.4e-3}
     outputs = dict(OUTPUTS)
 
-    def run_deck(folder, name, text, minutes=30):
+    def run_deck(folder, name, text):
         decks[name] = text
         time = np.linspace(0, 2.5e-6 if name != "low" else 12e-6, 2001)
         write_wave(tmp_path / "wave.txt", {"time": time, "v(vout)": outputs[name] + 0 * time,

@@ -84,10 +84,16 @@ its three rows.
 
 The control logic passes its self-checking bench and the Icarus reset test
 with no failed check and no unknown output, and routes through the kit's
-stock OpenROAD flow with no violation and positive slack at the slow and fast
-Liberty corners with a 5% derate.
+stock OpenROAD flow with no violation, a setup slack of 24.09 ns at the slow
+and 24.73 ns at the fast Liberty corner and a hold slack of 0.643 and
+0.193 ns, with a 5% derate. The model, fitted at each corner to block runs of
+the same corner, gives a loop phase margin of at least 77.3 degrees in the
+high range (20 to 200 uA) and 94.7 degrees in the low range (2.5 to 25 uA),
+and its full-drive output lies within 6.47 mV of the transistor run; its
+noise estimate, 228 to 262 uV from 1 kHz to 10 MHz, misses the 200 uV
+stretch row (model figures, same run).
 
-Other figures of func_high at the typical corner, 200 uA: the supply current
+Other figures of func_high at the typical corner, 200 uA, same run: the supply current
 of 543 uA splits into 499 uA for the switch stage, 30.7 uA for the OTA,
 4.8 uA for the clock generator, 3.4 uA for the bias, 2.5 uA for the logic and
 2.1 uA for the comparator (the divider draws from VOUT).
