@@ -569,6 +569,17 @@ CPU time of CI
       161 to 100 run-minutes.
    CI went from 371.5 CPU-minutes (commit 0f3883d) to 220.9 (commit
    292e9bc, on a machine loaded by other simulations).
+   In the next session, with the model, logic and flow benches added (about
+   14 CPU-minutes), the fresh-clone runs of commits 208ca1a and aad9a12 took
+   487.0 and 493.9 CPU-minutes with nothing else running: the same trim,
+   start-up and load-step runs took about twice as long on that session's
+   machine (load_step 41.5 run-minutes against 28 for commit 292e9bc under
+   load). Start-up at slow then took just over 30 minutes, which ran past
+   signoff's default limit for a bench (commit 208ca1a) and past a 30-minute
+   time-out of the project's own deck runner (commit aad9a12); the runner
+   now has no time-out in seconds and the long benches set 60 minutes.
+   What would cut the most is the trim bench (161 of 475 run-minutes, three
+   runs of 4 to 22 us for each of twelve samples); not tried yet.
 
 Model
 -----

@@ -135,29 +135,36 @@ ripple, efficiency and the supply current split by block. `bash .ci/run` runs
 procedure, the netlist writer and every measurement script, then
 `signoff run` on each configuration in signoff/.
 
-CPU time: the whole of `bash .ci/run` took 371.5 CPU-minutes (22216 s user
-and 75 s system, as .ci/run prints them) and 51.5 minutes on 8 cores in the
-sign-off run of commit 0f3883d, the last one (356.6 and 49.7 for commit
-0a6f5b0), against a budget of 200 CPU-minutes; this is listed in
-signoff/pending. Minutes of each bench in the run of commit 0f3883d, read by
+CPU time: the whole of `bash .ci/run` took 493.9 CPU-minutes (29516 s user
+and 117 s system, as .ci/run prints them) and 74.1 minutes on 8 cores in the
+fresh-clone run of commit aad9a12, with nothing else running, against a
+budget of 200 CPU-minutes; this is listed in signoff/pending. The same
+benches took 220.9 CPU-minutes for commit 292e9bc on the machine of an
+earlier session, so the figure moves with the machine by about a factor of
+two. Minutes of each bench in the run of commit aad9a12, read by
 `python3 flow/bench_times.py build/signoff/patina_pump/spec` from the file
 times of its run folders (each run is one single-threaded ngspice job, eight
-at a time on 8 cores, so its wall time bounds its CPU time):
+at a time on 8 cores, so its wall time bounds its CPU time; start-up at slow
+stopped at its 30-minute time-out in that run, which commit 5fa1f92 removed):
 
 | Bench | Runs | Shortest | Longest | Total |
 |---|---|---|---|---|
-| trim | 12 | 12.52 | 14.41 | 160.82 |
-| startup | 3 | 16.85 | 18.89 | 53.59 |
-| reenable | 3 | 15.95 | 18.83 | 51.30 |
-| range_change | 3 | 11.20 | 12.39 | 35.71 |
-| load_step | 3 | 10.96 | 11.58 | 33.51 |
-| func_high | 3 | 4.67 | 4.91 | 14.31 |
-| func_low | 3 | 2.58 | 3.11 | 8.77 |
-| ota_ac | 3 | 0.83 | 1.70 | 3.43 |
-| disabled | 3 | 1.05 | 1.16 | 3.34 |
-| ov_trip | 12 | 0.10 | 0.13 | 1.37 |
-| bias_zero, bias_dip, bias_start | 3 each | 0.09 | 0.12 | 0.90 |
-| divider_dc | 12 | 0.01 | 0.02 | 0.17 |
+| trim | 12 | 11.28 | 15.78 | 160.88 |
+| startup | 3 | 26.43 | 30.01 | 85.19 |
+| reenable | 3 | 25.25 | 28.05 | 79.51 |
+| range_change | 3 | 15.34 | 18.82 | 51.94 |
+| load_step | 3 | 12.50 | 16.00 | 41.54 |
+| func_high | 3 | 4.23 | 5.01 | 14.15 |
+| ota_ac | 3 | 3.21 | 4.65 | 11.95 |
+| func_low | 3 | 3.02 | 4.44 | 11.34 |
+| disabled | 3 | 1.68 | 2.13 | 5.65 |
+| model | 3 | 1.41 | 2.26 | 5.59 |
+| ov_trip | 12 | 0.18 | 0.35 | 2.94 |
+| flow | 1 | 2.16 | 2.16 | 2.16 |
+| bias_zero, bias_dip, bias_start | 3 each | 0.14 | 0.34 | 2.36 |
+| divider_dc | 12 | 0.02 | 0.03 | 0.25 |
+| logic | 1 | 0.01 | 0.01 | 0.01 |
+| pump_core (signoff/pump_core.toml, its six runs) | 6 | | | 12.21 |
 
 Other targets: `make tables` sweeps the gm/ID, on-resistance and inverter
 delay tables of the six device types at the three corners into build/tables,
