@@ -139,33 +139,32 @@ CPU time: the whole of `bash .ci/run` took 476.9 CPU-minutes (28499 s user
 and 115 s system, as .ci/run prints them) and 69.4 minutes on 8 cores in the
 fresh-clone run of commit 5fa1f92, which ended in SIGNOFF OPEN (493.9 and
 74.1 for commit aad9a12), with nothing else running, against a
-budget of 200 CPU-minutes; this is listed in signoff/pending. The same
-benches took 220.9 CPU-minutes for commit 292e9bc on the machine of an
-earlier session, so the figure moves with the machine by about a factor of
-two. Minutes of each bench in the run of commit aad9a12, read by
+budget of 200 CPU-minutes; this is listed in signoff/pending. The benches
+then in CI (without the model, logic and flow benches, about 14 CPU-minutes
+here) took 220.9 CPU-minutes for commit 292e9bc on the machine of an earlier
+session, so the figure moves with the machine by about a factor of two. Minutes of each bench in the run of commit 5fa1f92, read by
 `python3 flow/bench_times.py build/signoff/patina_pump/spec` from the file
 times of its run folders (each run is one single-threaded ngspice job, eight
-at a time on 8 cores, so its wall time bounds its CPU time; start-up at slow
-stopped at its 30-minute time-out in that run, which commit 5fa1f92 removed):
+at a time on 8 cores, so its wall time bounds its CPU time):
 
 | Bench | Runs | Shortest | Longest | Total |
 |---|---|---|---|---|
-| trim | 12 | 11.28 | 15.78 | 160.88 |
-| startup | 3 | 26.43 | 30.01 | 85.19 |
-| reenable | 3 | 25.25 | 28.05 | 79.51 |
-| range_change | 3 | 15.34 | 18.82 | 51.94 |
-| load_step | 3 | 12.50 | 16.00 | 41.54 |
-| func_high | 3 | 4.23 | 5.01 | 14.15 |
-| ota_ac | 3 | 3.21 | 4.65 | 11.95 |
-| func_low | 3 | 3.02 | 4.44 | 11.34 |
-| disabled | 3 | 1.68 | 2.13 | 5.65 |
-| model | 3 | 1.41 | 2.26 | 5.59 |
-| ov_trip | 12 | 0.18 | 0.35 | 2.94 |
-| flow | 1 | 2.16 | 2.16 | 2.16 |
-| bias_zero, bias_dip, bias_start | 3 each | 0.14 | 0.34 | 2.36 |
-| divider_dc | 12 | 0.02 | 0.03 | 0.25 |
-| logic | 1 | 0.01 | 0.01 | 0.01 |
-| pump_core (signoff/pump_core.toml, its six runs) | 6 | | | 12.21 |
+| trim | 12 | 10.62 | 15.18 | 161.50 |
+| startup | 3 | 24.80 | 26.91 | 78.09 |
+| reenable | 3 | 22.71 | 25.36 | 71.27 |
+| range_change | 3 | 15.06 | 18.87 | 51.73 |
+| load_step | 3 | 11.90 | 14.83 | 40.30 |
+| func_high | 3 | 5.09 | 6.05 | 16.89 |
+| func_low | 3 | 3.96 | 5.32 | 13.37 |
+| ota_ac | 3 | 1.99 | 4.76 | 10.21 |
+| model | 3 | 1.94 | 2.17 | 6.06 |
+| disabled | 3 | 1.62 | 1.67 | 4.92 |
+| ov_trip | 12 | 0.17 | 0.31 | 2.67 |
+| flow | 1 | 2.21 | 2.21 | 2.21 |
+| bias_zero, bias_dip, bias_start | 3 each | 0.16 | 0.32 | 2.22 |
+| divider_dc | 12 | 0.02 | 0.03 | 0.30 |
+| logic | 1 | 0.00 | 0.00 | 0.00 |
+| pump_core (signoff/pump_core.toml, its six runs) | 6 | | | 9.55 |
 
 Other targets: `make tables` sweeps the gm/ID, on-resistance and inverter
 delay tables of the six device types at the three corners into build/tables,
