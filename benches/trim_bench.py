@@ -14,13 +14,16 @@ import whole
 sys.path.insert(0, os.path.join(whole.ROOT, "model"))
 import trim  # noqa: E402
 
-# each run is made twice (whole.settle_lines): "first" finds the sample's regulation, "stop" is the run read
+# each run is made twice (whole.settle_lines): "first" finds the sample's regulation, "stop" is the run
+# read, over its last 40%. The trimmed high-range run goes on from the first run's output; the untrimmed
+# and low-range runs start again from the operating point's balance, which lies nearer their regulation
+# than the end of their first run (doc/design_notes.rst, "Trim bench restarted away from regulation").
 UNTRIMMED = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9,
-             "first": 1.5e-6, "stop": 2.5e-6}
+             "first": 1.5e-6, "stop": 2.5e-6, "carry": False}
 HIGH = {"frequency": 20e6, "range_high": True, "load": "iload vout 0 200u", "current": 200e-6, "step": 1e-9,
-        "first": 1.5e-6, "stop": 2.5e-6}
+        "first": 1.5e-6, "stop": 1.5e-6, "carry": True}
 LOW = {"frequency": 2.5e6, "range_high": False, "load": "iload vout 0 25u", "current": 25e-6, "step": 4e-9,
-       "first": 10e-6, "stop": 12e-6}
+       "first": 10e-6, "stop": 12e-6, "carry": False}
 
 
 def deck(header, netlist, mode, code, vdd):
@@ -34,7 +37,7 @@ def deck(header, netlist, mode, code, vdd):
         ".control",
         *whole.balance_lines(),
         *whole.settle_lines(mode["step"], mode["first"], mode["stop"], 1 / mode["frequency"],
-                            ["save v(vout) i(vsupply) v(vdd)"]),
+                            ["save v(vout) i(vsupply) v(vdd)"], mode["carry"]),
         f"print {whole.MISMATCH_MARKER}",
         "let idd = -i(vsupply)",
         "wrdata wave.txt v(vout) idd v(vdd)",

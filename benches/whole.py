@@ -77,28 +77,34 @@ def balance(output):
     return found
 
 
-def settle_lines(step, first, stop, period, saves):
+def settle_lines(step, first, stop, period, saves, carry_output=True):
     """Control lines of a run made twice from the balanced presets.
 
     The first run's mean vctrl over its last five periods and its plate voltages at its end, a period
-    boundary, become the presets of the second, so the second starts in the sample's own regulation
-    and its PI network has no charge left to settle. reset drops the save list, so the bench's saves
-    and the logic's are given after it.
+    boundary, become the presets of the second. With carry_output, so does its output at that
+    boundary, and the second run goes on from where the first stopped: in the high range the balance
+    of the operating point lies up to 7 mV from the sample's regulation, and a second run set back to
+    it took up to 1.9 us to recover (sign-off run of commit 5fa1f92). In the low range the first run
+    may end farther off than the balance (14 mV at tt sample 2 in a run with the output carried), so
+    the low range is set back to the balance. The PI network's charge follows from vctrl and the
+    follower level. reset drops the save list, so the bench's saves and the logic's are given after it.
     """
     if abs(first / period - round(first / period)) > 1e-6:
         raise ValueError(f"the first run ({first:g} s) is not a whole number of periods")
-    lines = ["save " + " ".join(f"v(xdut.xsplit.{node})" for node in ["vctrl", *PLATES]),
+    lines = ["save v(vout) " + " ".join(f"v(xdut.xsplit.{node})" for node in ["vctrl", *PLATES]),
              f"tran {step:g} {first:g}",
-             f"meas tran vctrl_found avg v(xdut.xsplit.vctrl) from={first - 5 * period:g} to={first:g}"]
+             f"meas tran vctrl_found avg v(xdut.xsplit.vctrl) from={first - 5 * period:g} to={first:g}",
+             f"meas tran vout_found find v(vout) at={first:g}"]
     lines += [f"meas tran {node}_found find v(xdut.xsplit.{node}) at={first:g}" for node in PLATES]
-    lines += [f"alterparam {node}_set = $&{node}_found" for node in ["vctrl", *PLATES]]
+    carried = ["vctrl", "vout", *PLATES] if carry_output else ["vctrl", *PLATES]
+    lines += [f"alterparam {node}_set = $&{node}_found" for node in carried]
     lines += ["reset", *saves, *logic_lines(f"tran {step:g} {stop:g}")]
     return lines
 
 
 def settled_presets(output):
     """The presets the first run of settle_lines found, as ngspice printed them."""
-    return {node: printed_value(output, f"{node}_found") for node in ["vctrl", *PLATES]}
+    return {node: printed_value(output, f"{node}_found") for node in ["vctrl", "vout", *PLATES]}
 
 
 def synchronizer_ic(range_high):

@@ -579,7 +579,33 @@ CPU time of CI
    time-out of the project's own deck runner (commit aad9a12); the runner
    now has no time-out in seconds and the long benches set 60 minutes.
    What would cut the most is the trim bench (161 of 475 run-minutes, three
-   runs of 4 to 22 us for each of twelve samples); not tried yet.
+   runs of 4 to 22 us for each of twelve samples).
+
+Trim bench restarted away from regulation
+   In the sign-off run of commit 5fa1f92 each trim run's second pass set
+   the output back to the operating point's balance, which in the high
+   range lies up to 7 mV from the sample's regulation, and the read window
+   needed 2.5 us of second pass to settle (up to 38 periods to 0.3 mV).
+   The untrimmed and high runs took 5.3 minutes each and the low run 3.2
+   (tt sample 1 of that run). Fix, for the trimmed high-range run only: its
+   second pass goes on from the first pass's output at its last period
+   boundary (whole.settle_lines, carry_output) and reads 1.5 us instead of
+   2.5. ``signoff sim`` trim at tt: the high run took 3.6 minutes, its
+   window drift at most 0.17 mV, the same codes, trimmed outputs within
+   0.5 mV of the run of 5fa1f92, ripple up to 0.19 mV higher (the shorter
+   window still holds 0.1 to 0.2 mV of the settling tail). At fast (the
+   high runs of a ``signoff sim`` trim whose low runs were stopped): drift
+   at most 0.14 mV, trimmed outputs within 0.6 mV. Slow was not run
+   before the sign-off run.
+   Two attempts failed and were not kept. Carrying the output in the low
+   range: with the high-range presets of vctrl a 10 us first pass can end
+   14 mV from regulation (tt sample 2), and the low window (8 us second
+   pass) drifted 0.68 mV. Carrying it in the untrimmed run, which runs at
+   27 C and 1.8 V with the typical corner's vctrl preset: at fast the
+   first pass ends 7 to 8 mV from regulation, and with a 1.25 us read
+   window the drift was 0.84 mV (0.74 mV with a 2 us first pass), with
+   means up to 2.7 mV from the run of 5fa1f92. Both keep the balance
+   restart and their old lengths.
 
 Model
 -----

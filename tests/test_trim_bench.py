@@ -26,12 +26,12 @@ def bench(tmp_path, monkeypatch):
 
     def run_deck(folder, name, text):
         decks[name] = text
-        time = np.linspace(0, 2.5e-6 if name != "low" else 12e-6, 2001)
+        time = np.linspace(0, {"untrimmed": 2.5e-6, "high": 1.5e-6, "low": 12e-6}[name], 2001)
         write_wave(tmp_path / "wave.txt", {"time": time, "v(vout)": outputs[name] + 0 * time,
                                            "idd": 5.4e-4 + 0 * time, "v(vdd)": 1.71 + 0 * time})
         write_logic(tmp_path, time, prefix="xdut.xsplit")
         return (f"vout_balance = {outputs[name]}\nbuffer_balance = 1.19\n"
-                "vctrl_found = 0.55\nctop1_found = 1.65\nctop2_found = 3.08\ncbot1_found = 0.11\ncbot2_found = 1.55\n"
+                "vctrl_found = 0.55\nctop1_found = 1.65\nctop2_found = 3.08\ncbot1_found = 0.11\ncbot2_found = 1.55\nvout_found = 3.002\n"
                 f"{whole.MISMATCH_MARKER} = {markers[name]}\n")
 
     monkeypatch.setattr(whole, "run_deck", run_deck)
@@ -69,7 +69,14 @@ def test_high_and_low_not_swapped(bench, capsys):
         assert result["vout_low_v"] == pytest.approx(low, abs=1e-9)
     assert "rrange high range 1k" in decks["high"] and "iload vout 0 200u" in decks["high"]
     assert "rrange low range 1k" in decks["low"] and "iload vout 0 25u" in decks["low"]
-    assert "tran 1e-09 2.5e-06" in decks["high"] and "tran 4e-09 1.2e-05" in decks["low"]
+    # the first run and the run read: 1.5 us each in the trimmed high range, 1.5 and 2.5 us untrimmed,
+    # 10 and 12 us in the low range
+    assert decks["high"].count("tran 1e-09 1.5e-06\n") == 2 and "tran 4e-09 1e-05\n" in decks["low"]
+    assert "tran 4e-09 1.2e-05\n" in decks["low"] and "tran 1e-09 2.5e-06\n" in decks["untrimmed"]
+    # the trimmed high-range run goes on from the first run's output, the others from the balance
+    assert "alterparam vout_set = $&vout_found" in decks["high"]
+    assert "alterparam vout_set = $&vout_found" not in decks["untrimmed"]
+    assert "alterparam vout_set = $&vout_found" not in decks["low"]
 
 
 def test_differing_mismatch_markers_fail(bench, capsys):

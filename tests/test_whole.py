@@ -68,7 +68,17 @@ def test_settle_lines_order():
     second = lines.index("tran 1e-09 2.5e-06")
     assert first < found < preset < lines.index("reset") < lines.index("save v(vout)") < second
     assert "meas tran cbot2_found find v(xdut.xsplit.cbot2) at=1.5e-06" in lines
+    # the output goes on from the first run's end, not from the operating point's balance
+    vout = lines.index("meas tran vout_found find v(vout) at=1.5e-06")
+    assert first < vout < lines.index("alterparam vout_set = $&vout_found") < second
+    assert lines[0].startswith("save v(vout) ")
     assert lines[second + 3].startswith("wrdata logic.txt")
+
+
+def test_settle_lines_without_the_output_carried():
+    lines = whole.settle_lines(4e-9, 10e-6, 12e-6, 400e-9, ["save v(vout)"], carry_output=False)
+    assert "alterparam vout_set = $&vout_found" not in lines
+    assert "alterparam vctrl_set = $&vctrl_found" in lines and "alterparam cbot1_set = $&cbot1_found" in lines
 
 
 def test_settle_lines_needs_whole_periods():
@@ -79,9 +89,13 @@ def test_settle_lines_needs_whole_periods():
 def test_settled_presets():
     output = ("vctrl_found         =  8.627523e-01 from=  1.25e-06 to=  1.5e-06\n"
               "ctop1_found         =  1.728739e+00\nctop2_found         =  3.048069e+00\n"
-              "cbot1_found         =  2.974146e-01\ncbot2_found         =  1.529745e+00\n")
+              "cbot1_found         =  2.974146e-01\ncbot2_found         =  1.529745e+00\n"
+              "vout_found          =  3.004113e+00\n")
     found = whole.settled_presets(output)
     assert found["vctrl"] == pytest.approx(0.8627523) and found["cbot2"] == pytest.approx(1.529745)
+    assert found["vout"] == pytest.approx(3.004113)
+    with pytest.raises(whole.SimulationError):
+        whole.settled_presets(output.replace("vout_found", "vout failed"))
     with pytest.raises(whole.SimulationError):
         whole.settled_presets(output.replace("ctop2_found", "ctop2 failed"))
 
