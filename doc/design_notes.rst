@@ -594,9 +594,18 @@ Trim bench restarted away from regulation
    window drift at most 0.17 mV, the same codes, trimmed outputs within
    0.5 mV of the run of 5fa1f92, ripple up to 0.19 mV higher (the shorter
    window still holds 0.1 to 0.2 mV of the settling tail). At fast (the
-   high runs of a ``signoff sim`` trim whose low runs were stopped): drift
-   at most 0.14 mV, trimmed outputs within 0.6 mV. Slow was not run
-   before the sign-off run.
+   high runs of a ``signoff sim`` trim whose low runs were stopped, with
+   the untrimmed run of the second failed attempt below picking the same
+   codes): drift at most 0.14 mV, trimmed outputs within 0.62 mV. Slow was
+   not run before the sign-off run. In the fresh-clone sign-off run of
+   commit 90205f4 (all three corners, four samples): the twelve high runs
+   took 49.2 run-minutes against 63.6 for the unchanged untrimmed runs of
+   the same run (59.1 each in the run of 5fa1f92); trimmed high outputs
+   within 0.62 mV of the run of 5fa1f92, the untrimmed and low figures
+   unchanged to the last digit, ripple 1.88 to 2.89 mV (1.82 to 2.70),
+   trim window drift at most 0.40 mV and no logic upsets. The whole of CI
+   still took more CPU time than before (534.9 against 476.9 minutes),
+   because the unchanged decks ran 8 to 25% longer in that run.
    Two attempts failed and were not kept. Carrying the output in the low
    range: with the high-range presets of vctrl a 10 us first pass can end
    14 mV from regulation (tt sample 2), and the low window (8 us second
@@ -606,6 +615,20 @@ Trim bench restarted away from regulation
    window the drift was 0.84 mV (0.74 mV with a 2 us first pass), with
    means up to 2.7 mV from the run of 5fa1f92. Both keep the balance
    restart and their old lengths.
+
+Where a whole-circuit run spends its time
+   Not a fix, a reading for the next attempt at the CPU budget. ngspice's
+   ``rusage all`` after a 0.2 us transient of the trim bench's high deck
+   at tt (sample 1 of the run of 5fa1f92, one thread): 943 time points
+   (105 rejected), 3465 Newton iterations (3.7 a point), 9.4 s of
+   transient time, of which 6.9 s is device load, 1.1 s factor and 0.3 s
+   solve. The untrimmed run of that sample holds 204 time points a 50 ns
+   period, about 75 of them in the 2 ns after each clock edge (the
+   smallest step 2.4 ps); the 1 ns step bound gives about 50. The benches
+   outside trim (start-up, re-enable, range change, load step, func_high,
+   func_low) take about 300 of the 462 run-minutes of that run, so on this
+   machine trim alone cannot bring CI to 200 CPU-minutes: each run's cost
+   per time point, or its number of points at the edges, has to fall too.
 
 Model
 -----
