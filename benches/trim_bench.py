@@ -37,7 +37,7 @@ def deck(header, netlist, mode, code, vdd):
         ".control",
         *whole.balance_lines(),
         *whole.settle_lines(mode["step"], mode["first"], mode["stop"], 1 / mode["frequency"],
-                            ["save v(vout) i(vsupply) v(vdd)"], mode["carry"]),
+                            ["save v(vout) i(vsupply) v(vdd)"], carry_output=mode["carry"]),
         f"print {whole.MISMATCH_MARKER}",
         "let idd = -i(vsupply)",
         "wrdata wave.txt v(vout) idd v(vdd)",

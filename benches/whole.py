@@ -77,17 +77,16 @@ def balance(output):
     return found
 
 
-def settle_lines(step, first, stop, period, saves, carry_output=True):
+def settle_lines(step, first, stop, period, saves, *, carry_output):
     """Control lines of a run made twice from the balanced presets.
 
     The first run's mean vctrl over its last five periods and its plate voltages at its end, a period
     boundary, become the presets of the second. With carry_output, so does its output at that
-    boundary, and the second run goes on from where the first stopped: in the high range the balance
-    of the operating point lies up to 7 mV from the sample's regulation, and a second run set back to
-    it took up to 1.9 us to recover (sign-off run of commit 5fa1f92). In the low range the first run
-    may end farther off than the balance (14 mV at tt sample 2 in a run with the output carried), so
-    the low range is set back to the balance. The PI network's charge follows from vctrl and the
-    follower level. reset drops the save list, so the bench's saves and the logic's are given after it.
+    boundary, and the second run goes on from where the first stopped; without it the output starts
+    again from the operating point's balance. Which is nearer regulation depends on the run (design
+    notes, "Trim bench restarted away from regulation"), so every caller says which it wants. The PI
+    network's charge follows from vctrl and the follower level. reset drops the save list, so the
+    bench's saves and the logic's are given after it.
     """
     if abs(first / period - round(first / period)) > 1e-6:
         raise ValueError(f"the first run ({first:g} s) is not a whole number of periods")

@@ -26,7 +26,8 @@ def bench(tmp_path, monkeypatch):
 
     def run_deck(folder, name, text):
         decks[name] = text
-        time = np.linspace(0, {"untrimmed": 2.5e-6, "high": 1.5e-6, "low": 12e-6}[name], 2001)
+        mode = {"untrimmed": trim_bench.UNTRIMMED, "high": trim_bench.HIGH, "low": trim_bench.LOW}[name]
+        time = np.linspace(0, mode["stop"], 2001)
         write_wave(tmp_path / "wave.txt", {"time": time, "v(vout)": outputs[name] + 0 * time,
                                            "idd": 5.4e-4 + 0 * time, "v(vdd)": 1.71 + 0 * time})
         write_logic(tmp_path, time, prefix="xdut.xsplit")

@@ -61,7 +61,7 @@ def test_balance_read_back():
 
 
 def test_settle_lines_order():
-    lines = whole.settle_lines(1e-9, 1.5e-6, 2.5e-6, 50e-9, ["save v(vout)"])
+    lines = whole.settle_lines(1e-9, 1.5e-6, 2.5e-6, 50e-9, ["save v(vout)"], carry_output=True)
     first = lines.index("tran 1e-09 1.5e-06")
     found = lines.index("meas tran vctrl_found avg v(xdut.xsplit.vctrl) from=1.25e-06 to=1.5e-06")
     preset = lines.index("alterparam vctrl_set = $&vctrl_found")
@@ -81,9 +81,14 @@ def test_settle_lines_without_the_output_carried():
     assert "alterparam vctrl_set = $&vctrl_found" in lines and "alterparam cbot1_set = $&cbot1_found" in lines
 
 
+def test_settle_lines_needs_the_choice():
+    with pytest.raises(TypeError):
+        whole.settle_lines(1e-9, 1.5e-6, 2.5e-6, 50e-9, [])
+
+
 def test_settle_lines_needs_whole_periods():
     with pytest.raises(ValueError):
-        whole.settle_lines(1e-9, 1.52e-6, 2.5e-6, 50e-9, [])
+        whole.settle_lines(1e-9, 1.52e-6, 2.5e-6, 50e-9, [], carry_output=True)
 
 
 def test_settled_presets():
